@@ -1,0 +1,29 @@
+KIT = "sky130"
+
+# res_xhigh_po widths that the kit models and Magic's generators draw
+XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+# poly.2, the least space between two stripes
+POLY_SPACE = 0.21
+
+GRID = 0.005
+
+# least drawn width and length per MOS device
+MOS = {
+    "pfet_01v8_lvt": {"wmin": 0.42, "lmin": 0.35, "polarity": "p"},
+    "pfet_01v8": {"wmin": 0.42, "lmin": 0.15, "polarity": "p"},
+    "nfet_01v8": {"wmin": 0.42, "lmin": 0.15, "polarity": "n"},
+    "nfet_01v8_lvt": {"wmin": 0.42, "lmin": 0.15, "polarity": "n"},
+}
+
+
+def on_grid(value):
+    return abs(round(value / GRID) * GRID - value) < 1e-9
+
+
+def model_name(device):
+    return "sky130_fd_pr__" + device
+
+
+def resistor_model(width):
+    return "sky130_fd_pr__res_xhigh_po_" + f"{width:.2f}".replace(".", "p")

@@ -1,0 +1,384 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from sielay import kit
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+# allowance for binary rounding when comparing sizes against rule values
+SLACK = 1e-9
+
+HEADER_KEYS = ("primitive", "kit", "cell")
+RESISTOR_KEYS = ("width", "stripe_length", "stripes_per_unit", "stripe_pitch", "units", "order")
+RESISTOR_OPTIONAL = ("dummies", "ring", "ports")
+SWITCH_KEYS = ("device", "w", "l", "fingers")
+SWITCH_OPTIONAL = ("dummies",)
+DEVICE_KEYS = ("device", "w", "l")
+ELEMENT_KEYS = ("block", "kit", "cell", "resistors", "steering", "dump", "logic_n", "logic_p")
+
+
+class RequestError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Unit:
+    name: str
+    nets: tuple[str, str]
+    length: float | None
+
+
+@dataclass(frozen=True)
+class ResistorArrayRequest:
+    cell: str
+    kit: str
+    width: float
+    stripe_length: float
+    stripes_per_unit: int
+    stripe_pitch: float
+    units: tuple[Unit, ...]
+    order: tuple[str, ...]
+    dummies: int
+    ring: bool
+    ports: tuple[str, ...]
+
+    def unit(self, name):
+        for unit in self.units:
+            if unit.name == name:
+                return unit
+        raise KeyError(name)
+
+    def length_of(self, name):
+        length = self.unit(name).length
+        return self.stripe_length if length is None else length
+
+
+@dataclass(frozen=True)
+class SwitchPairRequest:
+    cell: str
+    kit: str
+    device: str
+    w: float
+    l: float
+    fingers: int
+    dummies: int
+
+    @property
+    def finger_w(self):
+        return self.w / self.fingers
+
+
+@dataclass(frozen=True)
+class Device:
+    device: str
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
+class ElementSpec:
+    cell: str
+    kit: str
+    resistors: ResistorArrayRequest
+    steering: SwitchPairRequest
+    dump: Device
+    logic_n: Device
+    logic_p: Device
+
+
+class _Loader(yaml.SafeLoader):
+    pass
+
+
+def _construct_mapping(loader, node, deep=False):
+    # pyyaml keeps the last of two equal keys without a word, so a repeated key is refused here
+    seen = set()
+    for key_node, _ in node.value:
+        if not isinstance(key_node, yaml.ScalarNode) or key_node.tag == "tag:yaml.org,2002:merge":
+            continue
+        if key_node.value in seen:
+            raise yaml.constructor.ConstructorError(
+                None, None, f"key {key_node.value} is given twice", key_node.start_mark
+            )
+        seen.add(key_node.value)
+    return loader.construct_mapping(node, deep=deep)
+
+
+_Loader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _construct_mapping)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError:
+        raise RequestError(f"{path}: not UTF-8 text") from None
+    except OSError as error:
+        raise RequestError(f"{path}: cannot be read ({error.strerror or error})") from None
+
+    try:
+        data = yaml.load(text, Loader=_Loader)
+    except yaml.MarkedYAMLError as error:
+        where = f", line {error.problem_mark.line + 1}" if error.problem_mark else ""
+        raise RequestError(f"{path}: not valid YAML ({error.problem}{where})") from None
+    except (yaml.YAMLError, ValueError) as error:
+        raise RequestError(f"{path}: not valid YAML ({error})") from None
+
+    return parse(data, str(path))
+
+
+def parse(data, source):
+    if not isinstance(data, dict):
+        raise RequestError(f"{source}: the request must be a mapping")
+
+    if "block" in data:
+        if data["block"] != "dac_element":
+            _fail(source, "block", f"unknown block {data['block']!r}, the only block is dac_element")
+        return _element(source, data)
+
+    if "primitive" not in data:
+        _fail(source, "primitive", "required key is missing")
+    parsers = {"resistor_array": _resistor_array, "switch_pair": _switch_pair}
+    primitive = data["primitive"]
+    if not isinstance(primitive, str) or primitive not in parsers:
+        _fail(source, "primitive", f"unknown primitive {primitive!r}, expected one of {', '.join(parsers)}")
+
+    for key in HEADER_KEYS:
+        if key not in data:
+            _fail(source, key, "required key is missing")
+    kit_name = _kit(source, data["kit"])
+    cell = _name(source, "cell", data["cell"])
+    body = {key: value for key, value in data.items() if key not in HEADER_KEYS}
+    return parsers[primitive](source, body, "", cell, kit_name)
+
+
+def _element(source, data):
+    _keys(source, data, "", ELEMENT_KEYS)
+    kit_name = _kit(source, data["kit"])
+    cell = _name(source, "cell", data["cell"])
+
+    return ElementSpec(
+        cell=cell,
+        kit=kit_name,
+        resistors=_resistor_array(source, data["resistors"], "resistors", f"{cell}_resistors", kit_name),
+        steering=_switch_pair(source, data["steering"], "steering", f"{cell}_steering", kit_name),
+        dump=_device(source, data["dump"], "dump"),
+        logic_n=_device(source, data["logic_n"], "logic_n", polarity="n"),
+        logic_p=_device(source, data["logic_p"], "logic_p", polarity="p"),
+    )
+
+
+def _resistor_array(source, data, path, cell, kit_name):
+    _keys(source, data, path, RESISTOR_KEYS, RESISTOR_OPTIONAL)
+
+    def key(name):
+        return _join(path, name)
+
+    # stripe sizes
+    width = _size(source, key("width"), data["width"])
+    listed = [w for w in kit.XHIGH_PO_WIDTHS if abs(w - width) < SLACK]
+    if not listed:
+        choices = ", ".join(f"{w:g}" for w in kit.XHIGH_PO_WIDTHS)
+        _fail(source, key("width"), f"{width:g} um is not a res_xhigh_po width ({choices})")
+    width = listed[0]
+    stripe_length = _size(source, key("stripe_length"), data["stripe_length"])
+    stripes_per_unit = _count(source, key("stripes_per_unit"), data["stripes_per_unit"], least=1)
+    stripe_pitch = _size(source, key("stripe_pitch"), data["stripe_pitch"])
+    least_pitch = width + kit.POLY_SPACE
+    if stripe_pitch < least_pitch - SLACK:
+        _fail(
+            source,
+            key("stripe_pitch"),
+            f"{stripe_pitch:g} um is below {least_pitch:g} um, the width plus the {kit.POLY_SPACE:g} um poly space",
+        )
+
+    # units
+    units_key = key("units")
+    if not isinstance(data["units"], list) or not data["units"]:
+        _fail(source, units_key, "must be a non-empty list of units")
+    units = []
+    for index, entry in enumerate(data["units"]):
+        unit_key = f"{units_key}[{index}]"
+        _keys(source, entry, unit_key, ("name", "nets"), ("length",))
+        name = _name(source, f"{unit_key}.name", entry["name"])
+        if any(unit.name == name for unit in units):
+            _fail(source, f"{unit_key}.name", f"unit {name} is already defined")
+        nets = _nets(source, f"{unit_key}.nets", entry["nets"])
+        length = None
+        if "length" in entry:
+            length = _size(source, f"{unit_key}.length", entry["length"])
+        units.append(Unit(name=name, nets=nets, length=length))
+    names = [unit.name for unit in units]
+
+    # placement order
+    order_key = key("order")
+    if not isinstance(data["order"], list):
+        _fail(source, order_key, "must be a list of unit names")
+    order = []
+    for index, entry in enumerate(data["order"]):
+        entry_key = f"{order_key}[{index}]"
+        name = _name(source, entry_key, entry)
+        if name not in names:
+            _fail(source, entry_key, f"{name} is not a unit")
+        if name in order:
+            _fail(source, entry_key, f"unit {name} is placed twice")
+        order.append(name)
+    for name in names:
+        if name not in order:
+            _fail(source, order_key, f"unit {name} is missing")
+
+    # ports
+    nets = []
+    for unit in units:
+        nets.extend(net for net in unit.nets if net not in nets)
+    ports = nets
+    if "ports" in data:
+        ports_key = key("ports")
+        if not isinstance(data["ports"], list):
+            _fail(source, ports_key, "must be a list of net names")
+        ports = []
+        for index, entry in enumerate(data["ports"]):
+            port_key = f"{ports_key}[{index}]"
+            port = _name(source, port_key, entry)
+            if port not in nets:
+                _fail(source, port_key, f"no unit touches net {port}")
+            if port in ports:
+                _fail(source, port_key, f"port {port} is listed twice")
+            ports.append(port)
+
+    return ResistorArrayRequest(
+        cell=cell,
+        kit=kit_name,
+        width=width,
+        stripe_length=stripe_length,
+        stripes_per_unit=stripes_per_unit,
+        stripe_pitch=stripe_pitch,
+        units=tuple(units),
+        order=tuple(order),
+        dummies=_count(source, key("dummies"), data.get("dummies", 1), least=0),
+        ring=_flag(source, key("ring"), data.get("ring", True)),
+        ports=tuple(ports),
+    )
+
+
+def _switch_pair(source, data, path, cell, kit_name):
+    _keys(source, data, path, SWITCH_KEYS, SWITCH_OPTIONAL)
+
+    def key(name):
+        return _join(path, name)
+
+    device = _device_name(source, key("device"), data["device"])
+    w = _size(source, key("w"), data["w"])
+    l = _length(source, key("l"), data["l"], device)
+    fingers = _count(source, key("fingers"), data["fingers"], least=1)
+    dummies = _count(source, key("dummies"), data.get("dummies", 1), least=0)
+
+    finger_w = w / fingers
+    if not kit.on_grid(finger_w):
+        _fail(source, key("w"), f"the finger width {finger_w:g} um (w / fingers) is off the {kit.GRID:g} um grid")
+    _width_rule(source, key("w"), finger_w, device, "the finger width")
+
+    return SwitchPairRequest(cell=cell, kit=kit_name, device=device, w=w, l=l, fingers=fingers, dummies=dummies)
+
+
+def _device(source, data, path, polarity=None):
+    _keys(source, data, path, DEVICE_KEYS)
+    device_key = _join(path, "device")
+    device = _device_name(source, device_key, data["device"])
+    if polarity and kit.MOS[device]["polarity"] != polarity:
+        _fail(source, device_key, f"{device} is not a {polarity}fet")
+    w = _size(source, _join(path, "w"), data["w"])
+    _width_rule(source, _join(path, "w"), w, device, "w")
+    l = _length(source, _join(path, "l"), data["l"], device)
+    return Device(device=device, w=w, l=l)
+
+
+def _fail(source, key, text):
+    raise RequestError(f"{source}: {key}: {text}")
+
+
+def _join(path, key):
+    return f"{path}.{key}" if path else str(key)
+
+
+def _keys(source, data, path, required, optional=()):
+    if not isinstance(data, dict):
+        _fail(source, path, "must be a mapping")
+    for key in data:
+        if key not in required and key not in optional:
+            _fail(source, _join(path, key), "unknown key")
+    for key in required:
+        if key not in data:
+            _fail(source, _join(path, key), "required key is missing")
+
+
+def _kit(source, value):
+    if value != kit.KIT:
+        _fail(source, "kit", f"{value!r} is not an installed kit, the only one is {kit.KIT}")
+    return value
+
+
+def _name(source, key, value):
+    if not isinstance(value, str) or not value:
+        _fail(source, key, f"must be a non-empty name, not {value!r}")
+    if not NAME.fullmatch(value):
+        _fail(source, key, f"{value!r} is not a name of letters, digits and underscores")
+    return value
+
+
+def _nets(source, key, value):
+    if not isinstance(value, list) or len(value) != 2:
+        _fail(source, key, f"must list exactly two nets, not {value!r}")
+    first = _name(source, f"{key}[0]", value[0])
+    second = _name(source, f"{key}[1]", value[1])
+    if first == second:
+        _fail(source, key, f"both ends are on net {first}")
+    return (first, second)
+
+
+def _size(source, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        _fail(source, key, f"must be a number in um, not {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        _fail(source, key, f"must be a positive size, not {value!r}")
+    if not kit.on_grid(value):
+        _fail(source, key, f"{value:g} um is off the {kit.GRID:g} um grid")
+    return float(value)
+
+
+def _count(source, key, value, least):
+    if isinstance(value, bool) or not isinstance(value, int):
+        _fail(source, key, f"must be a whole number, not {value!r}")
+    if value < least:
+        _fail(source, key, f"must be at least {least}, not {value}")
+    return value
+
+
+def _flag(source, key, value):
+    if not isinstance(value, bool):
+        _fail(source, key, f"must be true or false, not {value!r}")
+    return value
+
+
+def _device_name(source, key, value):
+    if not isinstance(value, str) or value not in kit.MOS:
+        _fail(source, key, f"unknown device {value!r}, expected one of {', '.join(kit.MOS)}")
+    return value
+
+
+def _width_rule(source, key, width, device, label):
+    wmin = kit.MOS[device]["wmin"]
+    if width < wmin - SLACK:
+        _fail(source, key, f"{label} {width:g} um is below the {wmin:g} um least width of {device}")
+
+
+def _length(source, key, value, device):
+    l = _size(source, key, value)
+    lmin = kit.MOS[device]["lmin"]
+    if l < lmin - SLACK:
+        _fail(source, key, f"{l:g} um is below the {lmin:g} um least length of {device}")
+    return l
