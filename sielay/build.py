@@ -1,0 +1,82 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from sielay import request as requests
+from sielay import resistor_array, rows, switch_pair
+from sielay.drawing import TEMPLATES, Box, Drawing, LayoutError
+
+
+def resistor_array_cell(spec):
+    drawing = Drawing(spec.cell)
+    resistor_array.draw(drawing, spec)
+    ports = list(spec.ports) + ["vss"]
+    return drawing, ports, resistor_array.netlist_lines(spec)
+
+
+def label_segments(drawing, plan, ports):
+    labelled = set()
+    for segment in plan.segments:
+        if segment.net in ports and segment.net not in labelled:
+            box = Box(segment.x1, segment.y - segment.height / 2, segment.x2, segment.y + segment.height / 2)
+            drawing.label(segment.net, segment.layer, box)
+            labelled.add(segment.net)
+
+
+def switch_pair_cell(spec):
+    drawing = Drawing(spec.cell)
+    device = switch_pair.device(spec, "pair")
+    (device,) = rows.place([device], 0.0)
+    plan = rows.draw_row(drawing, [device], 0.0, "vdd", column_order=["s", "d1", "d2"], gate_order=["g1", "g2"])
+    label_segments(drawing, plan, switch_pair.PORTS)
+    return drawing, list(switch_pair.PORTS), device.netlist_lines("vdd")
+
+
+BUILDERS = {
+    requests.SwitchPairRequest: switch_pair_cell,
+    requests.ResistorArrayRequest: resistor_array_cell,
+}
+
+
+def builder(spec):
+    return BUILDERS[type(spec)]
+
+
+def write(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sielay.build")
+    parser.add_argument("specs", nargs="+", type=Path)
+    parser.add_argument("--cells", type=Path, default=Path("cells"))
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    args = parser.parse_args(argv)
+
+    # every spec is drawn before anything is written, so a bad one leaves no files
+    results = []
+    try:
+        for path in args.specs:
+            spec = requests.load(path)
+            drawing, ports, lines = builder(spec)(spec)
+            results.append((path, spec, drawing, ports, lines))
+    except (requests.RequestError, LayoutError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for path, spec, drawing, ports, lines in results:
+        netlist = TEMPLATES.get_template("subckt.spice.j2").render(
+            cell=spec.cell, source=path.as_posix(), ports=ports, lines=lines
+        )
+        write(args.cells / f"{spec.cell}.spice", netlist)
+        write(args.build / "tcl" / f"{spec.cell}.tcl", drawing.tcl())
+        box = drawing.bbox()
+        predicted = {"width_um": round(box.width, 3), "height_um": round(box.height, 3), "area_um2": round(drawing.area_um2(), 3)}
+        write(args.build / "tcl" / f"{spec.cell}.area.json", json.dumps(predicted, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,7 @@
+primitive: switch_pair
+kit: sky130
+cell: switch_pair
+device: pfet_01v8_lvt
+w: [11, 5.5
+l: 0.35
+fingers: 2
