@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from sielay import request as requests
-from sielay import resistor_array, rows, switch_pair
+from sielay import dac_element, resistor_array, rows, switch_pair
 from sielay.drawing import TEMPLATES, Box, Drawing, LayoutError
 
 
@@ -33,7 +33,13 @@ def switch_pair_cell(spec):
     return drawing, list(switch_pair.PORTS), device.netlist_lines("vdd")
 
 
+def dac_element_cell(spec):
+    drawing, _ = dac_element.draw(spec)
+    return drawing, list(dac_element.PORTS), dac_element.netlist_lines(spec)
+
+
 BUILDERS = {
+    requests.ElementSpec: dac_element_cell,
     requests.SwitchPairRequest: switch_pair_cell,
     requests.ResistorArrayRequest: resistor_array_cell,
 }

@@ -158,7 +158,7 @@ def draw(drawing, request, x0=0.0, y0=0.0, vss="vss", port_nets=None, track_span
     outer = layout.ring
     for net, track in layout.tracks.items():
         low, high = spans[net]
-        x1, x2 = low - STUB / 2, high + STUB / 2
+        x1, x2 = layout.inner.x1, layout.inner.x2
         if net in ports:
             x1, x2 = (outer.x1, outer.x2) if track_span is None else track_span
         box = Box(x1, track - TRACK / 2, x2, track + TRACK / 2)
