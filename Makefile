@@ -1,18 +1,18 @@
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := resistor_array switch_pair dac_element
-SPECS := $(CELLS:%=specs/%.yaml)
+CONFIGS := primitives dac
 
-.PHONY: all views check test signoff clean
+.PHONY: all views check test signoff update-views clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: views
 
-views: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef)
+views: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/cells/%.spice)
 
-build/tcl/%.tcl cells/%.spice: specs/%.yaml sielay/*.py sielay/templates/*
-	$(PYTHON) -m sielay.build $<
+build/tcl/%.tcl build/cells/%.spice: specs/%.yaml sielay/*.py sielay/templates/*
+	$(PYTHON) -m sielay.build --cells build/cells --build build $<
 
 # magic writes every generator cell beside the top cell, so each cell gets its own folder
 build/gds/%.gds build/lef/%.lef: build/tcl/%.tcl
@@ -21,17 +21,24 @@ build/gds/%.gds build/lef/%.lef: build/tcl/%.tcl
 		|| { tail -20 magic.log; exit 1; }
 	test -s build/mag/$*/$*.gds && test -s build/mag/$*/$*.lef
 	mv build/mag/$*/$*.gds build/gds/$*.gds
-	mv build/mag/$*/$*.lef build/lef/$*.lef
-	cp build/lef/$*.lef lef/$*.lef
+	{ echo "# $*, written by Magic from the script that sielay.build makes of specs/$*.yaml; refreshed by make update-views"; \
+		cat build/mag/$*/$*.lef; } > build/lef/$*.lef
 
-check: views test signoff
+# the committed netlists and LEF views are refreshed here only, before a commit
+update-views: views
+	cp $(CELLS:%=build/cells/%.spice) cells/
+	cp $(CELLS:%=build/lef/%.lef) lef/
+
+check: views
+	$(MAKE) test
+	$(MAKE) signoff
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# every configuration runs even when one fails
 signoff:
-	signoff run signoff/primitives.toml
-	signoff run signoff/dac.toml
+	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 clean:
 	rm -rf build

@@ -6,18 +6,18 @@ XRrp_1 rp_1 np vss sky130_fd_pr__res_xhigh_po_0p69 l=507
 XRrm_0 vrefm rm_1 vss sky130_fd_pr__res_xhigh_po_0p69 l=507
 XRrm_1 rm_1 nm vss sky130_fd_pr__res_xhigh_po_0p69 l=507
 XRdummy_1 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=507
-XMsteer_p_0 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35
-XMsteer_p_1 outp gp np vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35
-XMsteer_p_2 np gn outn vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35
-XMsteer_p_3 outn gn np vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35
-XMsteer_p_4 np gp outp vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35
-XMsteer_p_5 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35
-XMsteer_m_0 outn vdd outn vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35
-XMsteer_m_1 outn gp nm vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35
-XMsteer_m_2 nm gn outp vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35
-XMsteer_m_3 outp gn nm vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35
-XMsteer_m_4 nm gp outn vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35
-XMsteer_m_5 outn vdd outn vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35
+XMsteer_p_0 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
+XMsteer_p_1 outp gp np vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
+XMsteer_p_2 np gn outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
+XMsteer_p_3 outn gn np vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
+XMsteer_p_4 np gp outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
+XMsteer_p_5 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
+XMsteer_m_0 outn vdd outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
+XMsteer_m_1 outn gp nm vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
+XMsteer_m_2 nm gn outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
+XMsteer_m_3 outp gn nm vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
+XMsteer_m_4 nm gp outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
+XMsteer_m_5 outn vdd outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMdump_0 np en vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XMdump_1 vcm en nm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
 XMinv_p_0 vdd d db vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15

@@ -57,7 +57,7 @@ def write(path, text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sielay.build")
     parser.add_argument("specs", nargs="+", type=Path)
-    parser.add_argument("--cells", type=Path, default=Path("cells"))
+    parser.add_argument("--cells", type=Path, default=Path("build/cells"))
     parser.add_argument("--build", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
 

@@ -12,6 +12,10 @@ NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 # allowance for binary rounding when comparing sizes against rule values
 SLACK = 1e-9
 
+# the largest size and count that a request may give
+LARGEST = 1e5
+LARGEST_COUNT = 10000
+
 HEADER_KEYS = ("primitive", "kit", "cell")
 RESISTOR_KEYS = ("width", "stripe_length", "stripes_per_unit", "stripe_pitch", "units", "order")
 RESISTOR_OPTIONAL = ("dummies", "ring", "ports")
@@ -90,25 +94,38 @@ class ElementSpec:
     logic_p: Device
 
 
-class _Loader(yaml.SafeLoader):
-    pass
+MERGE = "tag:yaml.org,2002:merge"
 
 
-def _construct_mapping(loader, node, deep=False):
-    # pyyaml keeps the last of two equal keys without a word, so a repeated key is refused here
-    seen = set()
-    for key_node, _ in node.value:
-        if not isinstance(key_node, yaml.ScalarNode) or key_node.tag == "tag:yaml.org,2002:merge":
-            continue
-        if key_node.value in seen:
-            raise yaml.constructor.ConstructorError(
-                None, None, f"key {key_node.value} is given twice", key_node.start_mark
-            )
-        seen.add(key_node.value)
-    return loader.construct_mapping(node, deep=deep)
+def _repeated_key(node, path="", seen=None):
+    """The dotted key and mark of the first key given twice in a mapping, or None.
 
+    pyyaml keeps the last of two equal keys without a word, so the node tree is walked
+    before it is constructed.
+    """
+    seen = set() if seen is None else seen
+    if id(node) in seen:
+        return None
+    seen.add(id(node))
 
-_Loader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _construct_mapping)
+    if isinstance(node, yaml.MappingNode):
+        keys = set()
+        for key_node, value_node in node.value:
+            key = path
+            if isinstance(key_node, yaml.ScalarNode) and key_node.tag != MERGE:
+                key = _join(path, key_node.value)
+                if key_node.value in keys:
+                    return key, key_node.start_mark
+                keys.add(key_node.value)
+            found = _repeated_key(value_node, key, seen)
+            if found:
+                return found
+    elif isinstance(node, yaml.SequenceNode):
+        for index, item in enumerate(node.value):
+            found = _repeated_key(item, f"{path}[{index}]", seen)
+            if found:
+                return found
+    return None
 
 
 def load(path):
@@ -120,13 +137,21 @@ def load(path):
     except OSError as error:
         raise RequestError(f"{path}: cannot be read ({error.strerror or error})") from None
 
+    loader = yaml.SafeLoader(text)
     try:
-        data = yaml.load(text, Loader=_Loader)
+        node = loader.get_single_node()
+        found = _repeated_key(node) if node is not None else None
+        if found:
+            key, mark = found
+            raise RequestError(f"{path}: not valid YAML (key {key} is given twice, line {mark.line + 1})")
+        data = loader.construct_document(node) if node is not None else None
     except yaml.MarkedYAMLError as error:
         where = f", line {error.problem_mark.line + 1}" if error.problem_mark else ""
         raise RequestError(f"{path}: not valid YAML ({error.problem}{where})") from None
     except (yaml.YAMLError, ValueError) as error:
         raise RequestError(f"{path}: not valid YAML ({error})") from None
+    finally:
+        loader.dispose()
 
     return parse(data, str(path))
 
@@ -343,8 +368,12 @@ def _nets(source, key, value):
 def _size(source, key, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         _fail(source, key, f"must be a number in um, not {value!r}")
-    if not math.isfinite(value) or value <= 0:
+
+    # compared before any float conversion, so a huge integer gives a message and not an OverflowError
+    if value != value or value <= 0:
         _fail(source, key, f"must be a positive size, not {value!r}")
+    if value > LARGEST:
+        _fail(source, key, f"must be at most {LARGEST:g} um")
     if not kit.on_grid(value):
         _fail(source, key, f"{value:g} um is off the {kit.GRID:g} um grid")
     return float(value)
@@ -355,6 +384,8 @@ def _count(source, key, value, least):
         _fail(source, key, f"must be a whole number, not {value!r}")
     if value < least:
         _fail(source, key, f"must be at least {least}, not {value}")
+    if value > LARGEST_COUNT:
+        _fail(source, key, f"must be at most {LARGEST_COUNT}, not {value}")
     return value
 
 

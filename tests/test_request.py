@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from sielay import kit
+from sielay import kit, request
 from sielay.request import RequestError, load
 
 SPECS = Path(__file__).parents[1] / "specs"
@@ -121,15 +121,17 @@ def test_key_given_twice():
         load(CASES / "request_twice.yaml")
 
 
-@pytest.mark.xfail(
-    strict=True,
-    raises=AssertionError,
-    reason="a repeated nested key is reported by its bare name and line, not as resistors.width",
-)
 def test_nested_key_given_twice():
-    with pytest.raises(RequestError) as caught:
+    with pytest.raises(RequestError, match=r"key resistors.width is given twice, line 10"):
         load(CASES / "request_twice_nested.yaml")
-    assert "resistors.width" in str(caught.value)
+
+
+def test_key_given_twice_in_list_entry(tmp_path):
+    path = tmp_path / "request.yaml"
+    text = (SPECS / "resistor_array.yaml").read_text()
+    path.write_text(text.replace("{name: a2, nets: [na2, na3]}", "{name: a2, nets: [na2, na3], name: a9}"))
+    with pytest.raises(RequestError, match=r"key units\[2\].name is given twice"):
+        load(path)
 
 
 def test_missing_file(tmp_path):
@@ -280,7 +282,6 @@ def test_count_too_small(tmp_path, name, key, value):
     assert "at least" in message
 
 
-@pytest.mark.xfail(strict=True, raises=OverflowError, reason="a number too large for a float escapes as OverflowError")
 @pytest.mark.parametrize(
     "name, key, value",
     [
@@ -292,6 +293,25 @@ def test_count_too_small(tmp_path, name, key, value):
 )
 def test_size_too_large(tmp_path, name, key, value):
     refused(variant(tmp_path, name, {key: value}), key)
+
+
+def test_largest_size(tmp_path):
+    assert request.LARGEST == 1e5
+    assert load(variant(tmp_path, "resistor_array", {"stripe_length": 100000})).stripe_length == 1e5
+    message = refused(variant(tmp_path, "resistor_array", {"stripe_length": 100000.005}), "stripe_length")
+    assert "at most" in message
+
+
+def test_largest_count(tmp_path):
+    assert request.LARGEST_COUNT == 10000
+    assert load(variant(tmp_path, "switch_pair", {"dummies": 10000})).dummies == 10000
+    message = refused(variant(tmp_path, "switch_pair", {"dummies": 10001}), "dummies")
+    assert "at most" in message
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -float("inf")])
+def test_size_not_finite(tmp_path, value):
+    refused(variant(tmp_path, "switch_pair", {"w": value}), "w")
 
 
 # resistor stripes

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The table keeps the faults found in the release-1 plan before design work began, the fix that the design carries for each, and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says so and names the part. Those parts are also listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - 1
+     - The corrected code error mixed a code step of 2 (L(c)/D) with a table step of 1, so an ideal DAC with an exact table gave a ratio near 1,000, and a signed maximum of zero divided by zero.
+     - high
+     - One scale, the mean element D. The table spans 30, the corrected error is L(c)/D - w(c), and both maxima are magnitudes.
+     - Unit tests of the ratio (ideal DAC, one element off with exact table, known table offset, equal maxima in both orders). Not built yet: calibration.
+   * - 2
+     - An 8-bit calibration field of 2^-12 D with 5e-5 D of averaging error fails one of 40 samples with probability 0.89 or more.
+     - high
+     - 12-bit field of 2^-16 D (range +-3.1 %) and a triangular averaging window.
+     - Post-script Monte Carlo over 1,000 seeded element sets, and the 40-sample rows. Not built yet: calibration and the elements bench.
+   * - 3
+     - The short-resistor fault edited the single stripe length, so every element grew alike and the calibrated-error row still passed.
+     - high
+     - Each unit of a resistor request takes its own length, and the fault shortens rp of element 5 alone.
+     - The per-unit length is in the request loader and its tests. Not built yet: the fault run, which needs the elements bench.
+   * - 4
+     - With the W0p68L0p68 device the pnp tile's delta-Vbe is 5.4 % above kT/q ln 8, and W3p40L3p40 is still 1.1 % to 1.3 % above.
+     - high
+     - The tile uses W3p40L3p40 at 1 uA per unit against a 2 % row.
+     - The pnp_ptat bench at the seven corners. Not built yet: the pnp tile.
+   * - 5
+     - Magic's multi-stripe resistor generator puts the DAC over its 40,000 um^2 area.
+     - high
+     - Single-stripe generator cells at the request's pitch (0.90 um).
+     - Signoff DRC of resistor_array and dac_element at 0.90 um passes (``signoff run signoff/primitives.toml``, ``signoff run signoff/dac.toml``). Not built yet: the area row, which needs feedback_dac.
+   * - 6
+     - Settling read the total output current, which carries the substrate-capacitance tail of every resistor.
+     - medium
+     - The figure is the toggled element's own current, from a second run with that element disabled and the outputs forced to the first run's voltages, judged against 0.1 % of that element's current. One comparison with resistors split into 16 segments.
+     - Not built yet: the settling bench (``dac:spec:settling`` in the pending list carries the rule).
+   * - 7
+     - The switch was sized on 3.2 MOhm, but ss_cold pairs with res low, 2.72 MOhm.
+     - medium
+     - Switch share taken against the res corner's own resistor value.
+     - The element bench measures the share on the extracted element at every corner (row element_switch_error). Not built yet: the switches bench on feedback_dac and the W/4 fault.
+   * - 8
+     - The CI budget left out the second pass of the Monte Carlo rows that the calibrated-error fault makes.
+     - medium
+     - Budget of 560 elements runs, all DC points in one ngspice run.
+     - Not built yet: the elements bench and the fault.
+   * - 9
+     - A calibration offset of +4 in element units moved the code by 2, and code 7 still occurred.
+     - medium
+     - Offsets of +-4 code steps, and a loop that fails on any cycle that would switch a removed element.
+     - Not built yet: the behavioural loop and its tests.
+   * - 10
+     - A run without mismatch gives a meaningless calibrated-error ratio.
+     - medium
+     - No ratio is printed when the largest code error is under 10 field steps, and the row is judged on Monte Carlo samples only.
+     - Not built yet: the elements bench post script.
+   * - 11
+     - A conducting PMOS switch has its highest on-resistance at ss and 1.89 V, where the body bias is largest, and no locked corner has that supply. An 11 um switch reaches 0.1055 % there (device alone) against 0.1 %.
+     - medium
+     - Steering switches widened to 14 um. The project row element_switch_error runs the element bench at 1.71 V and 1.89 V at every corner, and the optimiser's switch constraint is to include ss at 1.89 V, -40 C and res low.
+     - Row element_switch_error in ``signoff/dac.toml`` on the extracted dac_element, 0.0838 % at ss_cold with vdd 1.89 V (``signoff run signoff/dac.toml``). The device sweep is in the switch width study (``python3 doc/switch_sizing/sweep.py``). Not built yet: the optimiser.
+   * - 12
+     - A settling figure taken as toggling run minus a run with the element held at d = 0 settles to twice the element current after a rising edge and to zero after a falling one, and keeps the other elements' tails.
+     - medium
+     - The rule of row 6: the second run disables the element and forces the outputs to the first run's voltages.
+     - Not built yet: the settling bench.

@@ -1,0 +1,24 @@
+# sielay
+
+sielay is a Python library of SKY130 analog layout primitives and of the audio-converter blocks built from them. Release 1 is the 15-element resistive feedback DAC of a third-order continuous-time delta-sigma modulator and the programmable input attenuator ahead of it. Every cell is generated from a YAML request under `specs/`. Python writes the schematic SPICE netlist and a Magic Tcl script that places Magic's own device generators, and Magic in batch writes the .mag, GDS and LEF from that script.
+
+| cell | request | contains |
+|---|---|---|
+| resistor_array | specs/resistor_array.yaml | two groups of four 0.69 um res_xhigh_po units in common-centroid order, end dummies, substrate ring |
+| switch_pair | specs/switch_pair.yaml | two interdigitated pfet_01v8_lvt switches with dummy fingers |
+| dac_element | specs/dac_element.yaml | one DAC unit element: rp and rm, two steering pairs, two dump switches, NAND2 gate drive |
+
+## Required tools
+
+Magic 8.3, netgen, ngspice 45, KLayout 0.30 and the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed with its reason in `signoff/pending`.
+
+## Commands
+
+On a fresh machine:
+
+    make          # builds every view of the default specification
+    make check    # runs the tests and signoff run on every configuration
+
+`make` writes only under `build/`. The netlists in `cells/` and the LEF views in `lef/` are committed copies of generated files, refreshed by `make update-views` before a commit; `make check` compares them with the fresh build.
+
+`.ci/run` installs what these need, runs `make check` and fails when the build leaves the work tree changed.
