@@ -1,6 +1,6 @@
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := resistor_array switch_pair dac_element
+CELLS := resistor_array switch_pair dac_element feedback_dac
 CONFIGS := primitives dac
 
 .PHONY: all views check test signoff update-views clean

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from sielay import request as requests
-from sielay import dac_element, resistor_array, rows, switch_pair
+from sielay import dac_element, feedback_dac, resistor_array, rows, switch_pair
 from sielay.drawing import TEMPLATES, Box, Drawing, LayoutError
 
 
@@ -38,7 +38,13 @@ def dac_element_cell(spec):
     return drawing, list(dac_element.PORTS), dac_element.netlist_lines(spec)
 
 
+def feedback_dac_cell(spec):
+    layout = feedback_dac.draw(spec)
+    return layout.drawing, feedback_dac.ports(spec.elements), feedback_dac.netlist_lines(spec)
+
+
 BUILDERS = {
+    requests.FeedbackDacSpec: feedback_dac_cell,
     requests.ElementSpec: dac_element_cell,
     requests.SwitchPairRequest: switch_pair_cell,
     requests.ResistorArrayRequest: resistor_array_cell,

@@ -23,6 +23,10 @@ SWITCH_KEYS = ("device", "w", "l", "fingers")
 SWITCH_OPTIONAL = ("dummies",)
 DEVICE_KEYS = ("device", "w", "l")
 ELEMENT_KEYS = ("block", "kit", "cell", "resistors", "steering", "dump", "logic_n", "logic_p")
+DAC_KEYS = ("block", "kit", "cell", "elements", "resistors", "steering", "dump", "logic_n", "logic_p")
+DAC_RESISTOR_KEYS = ("width", "stripe_length", "stripes_per_unit", "stripe_pitch", "dummies", "units")
+DAC_RESISTOR_OPTIONAL = ("lengths",)
+REFERENCES = ("vrefp", "vrefm")
 
 
 class RequestError(ValueError):
@@ -94,6 +98,41 @@ class ElementSpec:
     logic_p: Device
 
 
+@dataclass(frozen=True)
+class FeedbackDacSpec:
+    cell: str
+    kit: str
+    elements: int
+    names: tuple[str, str]
+    resistors: ResistorArrayRequest
+    steering: SwitchPairRequest
+    dump: Device
+    logic_n: Device
+    logic_p: Device
+
+
+def interleaved(count):
+    """Element order 0, n-1, 1, n-2, ... of the array's left half."""
+    order = []
+    low, high = 0, count - 1
+    while low <= high:
+        order.append(low)
+        if high != low:
+            order.append(high)
+        low, high = low + 1, high - 1
+    return order
+
+
+def dac_order(count, names):
+    """Unit order of the DAC's array: the right half mirrors the left with the other reference."""
+    plus, minus = names
+    left = []
+    for position, element in enumerate(interleaved(count)):
+        first, second = (plus, minus) if position % 2 == 0 else (minus, plus)
+        left.append((f"{first}_{element}", f"{second}_{element}"))
+    return [own for own, _ in left] + [mirror for _, mirror in reversed(left)]
+
+
 MERGE = "tag:yaml.org,2002:merge"
 
 
@@ -161,9 +200,11 @@ def parse(data, source):
         raise RequestError(f"{source}: the request must be a mapping")
 
     if "block" in data:
-        if data["block"] != "dac_element":
-            _fail(source, "block", f"unknown block {data['block']!r}, the only block is dac_element")
-        return _element(source, data)
+        blocks = {"dac_element": _element, "feedback_dac": _feedback_dac}
+        block = data["block"]
+        if not isinstance(block, str) or block not in blocks:
+            _fail(source, "block", f"unknown block {block!r}, expected one of {', '.join(blocks)}")
+        return blocks[block](source, data)
 
     if "primitive" not in data:
         _fail(source, "primitive", "required key is missing")
@@ -197,7 +238,56 @@ def _element(source, data):
     )
 
 
-def _resistor_array(source, data, path, cell, kit_name):
+def _feedback_dac(source, data):
+    _keys(source, data, "", DAC_KEYS)
+    kit_name = _kit(source, data["kit"])
+    cell = _name(source, "cell", data["cell"])
+    elements = _count(source, "elements", data["elements"], least=1)
+
+    # the array: one unit per element and reference, placed in common-centroid order
+    resistors = data["resistors"]
+    _keys(source, resistors, "resistors", DAC_RESISTOR_KEYS, DAC_RESISTOR_OPTIONAL)
+    names_key = "resistors.units"
+    _keys(source, resistors["units"], names_key, REFERENCES)
+    names = tuple(_name(source, f"{names_key}.{net}", resistors["units"][net]) for net in REFERENCES)
+    if names[0] == names[1]:
+        _fail(source, names_key, f"both references name their units {names[0]}")
+
+    units = []
+    for element in range(elements):
+        for name, net, inner in zip(names, REFERENCES, ("np", "nm")):
+            units.append({"name": f"{name}_{element}", "nets": [net, f"{inner}_{element}"]})
+    unit_names = {unit["name"] for unit in units}
+    lengths = resistors.get("lengths", {})
+    if not isinstance(lengths, dict):
+        _fail(source, "resistors.lengths", "must be a mapping of unit names to stripe lengths")
+    for name, length in lengths.items():
+        if name not in unit_names:
+            _fail(source, f"resistors.lengths.{name}", f"{name} is not a unit (rp_0 to rm_{elements - 1} style names)")
+        for unit in units:
+            if unit["name"] == name:
+                unit["length"] = length
+
+    array = {key: resistors[key] for key in ("width", "stripe_length", "stripes_per_unit", "stripe_pitch", "dummies")}
+    array["units"] = units
+    array["order"] = dac_order(elements, names)
+    array["ports"] = list(REFERENCES)
+    array_request = _resistor_array(source, array, "resistors", f"{cell}_resistors", kit_name, lengths_key="resistors.lengths")
+
+    return FeedbackDacSpec(
+        cell=cell,
+        kit=kit_name,
+        elements=elements,
+        names=names,
+        resistors=array_request,
+        steering=_switch_pair(source, data["steering"], "steering", f"{cell}_steering", kit_name),
+        dump=_device(source, data["dump"], "dump"),
+        logic_n=_device(source, data["logic_n"], "logic_n", polarity="n"),
+        logic_p=_device(source, data["logic_p"], "logic_p", polarity="p"),
+    )
+
+
+def _resistor_array(source, data, path, cell, kit_name, lengths_key=None):
     _keys(source, data, path, RESISTOR_KEYS, RESISTOR_OPTIONAL)
 
     def key(name):
@@ -235,7 +325,8 @@ def _resistor_array(source, data, path, cell, kit_name):
         nets = _nets(source, f"{unit_key}.nets", entry["nets"])
         length = None
         if "length" in entry:
-            length = _size(source, f"{unit_key}.length", entry["length"])
+            where = f"{lengths_key}.{name}" if lengths_key else f"{unit_key}.length"
+            length = _size(source, where, entry["length"])
         units.append(Unit(name=name, nets=nets, length=length))
     names = [unit.name for unit in units]
 

@@ -62,18 +62,23 @@ def net_is_external(net):
     return not net.startswith("_")
 
 
-def draw_row(drawing, devices, bottom, tap_net, column_order=None, gate_order=None):
+def same_track(net):
+    return net
+
+
+def draw_row(drawing, devices, bottom, tap_net, column_order=None, gate_order=None, track_of=same_track):
     """Draw a row of generator devices with their diffusion's lower edge at bottom.
 
     Diffusion columns drop to met2 tracks under the row, gates rise to met2 lines over
-    it, and fingers whose gate is the tap net are strapped straight to the tap.
+    it, and fingers whose gate is the tap net are strapped straight to the tap. Nets
+    that track_of maps to one name share a track, so their spans must not overlap.
     """
     columns = column_order or column_nets(devices)
     gates = gate_order or []
     for device in devices:
         for gate in device.gates:
-            if gate != tap_net and gate not in gates:
-                gates.append(gate)
+            if gate != tap_net and track_of(gate) not in gates:
+                gates.append(track_of(gate))
 
     tracks = {net: snap(bottom - FIRST_TRACK - index * PITCH) for index, net in enumerate(columns)}
     pad_top = max(device.pad_y(bottom)[1] for device in devices)
@@ -101,10 +106,10 @@ def draw_row(drawing, devices, bottom, tap_net, column_order=None, gate_order=No
         # columns down to their tracks
         half = 0.16 if device.l >= 0.35 else 0.145
         for index, net in enumerate(device.columns):
-            if net not in tracks:
+            if track_of(net) not in tracks:
                 continue
             x = device.column_x(index)
-            y = tracks[net]
+            y = tracks[track_of(net)]
             drawing.paint("metal1", Box(x - 0.115, y, x + 0.115, bottom + 0.3))
             drawing.paint("metal1", Box(x - half, y - LANDING_HEIGHT / 2, x + half, y + LANDING_HEIGHT / 2))
             drawing.paint("via1", Box(x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2))
@@ -118,17 +123,17 @@ def draw_row(drawing, devices, bottom, tap_net, column_order=None, gate_order=No
             if net == tap_net:
                 drawing.paint("metal1", Box(x - pad_half, pad_low, x + pad_half, tap_y))
                 continue
-            y = lines[net]
+            y = lines[track_of(net)]
             drawing.paint("metal1", Box(x - pad_half, pad_low, x + pad_half, y + LANDING_HEIGHT / 2))
             drawing.paint("via1", Box(x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2))
             reach(net, x - pad_half, x + pad_half)
 
-    for net, y in list(tracks.items()) + list(lines.items()):
-        if net not in spans:
-            continue
-        x1, x2 = spans[net]
-        plan.segments.append(Segment(net, "metal2", y, x1, x2, TRACK))
-        drawing.paint("metal2", Box(x1, y - TRACK / 2, x2, y + TRACK / 2))
+    for key, y in list(tracks.items()) + list(lines.items()):
+        for net, (x1, x2) in spans.items():
+            if track_of(net) != key:
+                continue
+            plan.segments.append(Segment(net, "metal2", y, x1, x2, TRACK))
+            drawing.paint("metal2", Box(x1, y - TRACK / 2, x2, y + TRACK / 2))
 
     # tap strip over the whole row
     left = min(device.outline(bottom)[0] for device in devices)

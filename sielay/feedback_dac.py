@@ -1,0 +1,181 @@
+import re
+from dataclasses import dataclass
+
+from sielay import dac_element, resistor_array, rows
+from sielay.drawing import Box, Drawing, LayoutError
+from sielay.mos import Mos
+
+GLOBAL = ("outp", "outn", "vrefp", "vrefm", "vcm", "vdd", "vss")
+LOCAL = ("gp", "gn", "en", "d", "db")
+INNER = ("np", "nm")
+PER_BAND = 4
+ROW_GAP = 1.2
+PITCH = 0.90
+FIRST_PLACE = 0.6
+EDGE = 0.5
+
+# metal4 drops from the array's channel to the switch rows
+VIA2 = 0.28
+VIA3 = 0.32
+PATCH = 0.44
+# met3.6 asks for 0.24 um^2
+METAL3_PATCH = 0.50
+
+
+def ports(count):
+    return [f"d_{k}" for k in range(count)] + [f"en_{k}" for k in range(count)] + list(GLOBAL)
+
+
+def own(net, element):
+    """The element's name for a net of the unit element: np becomes np_3, vdd stays vdd."""
+    if net in GLOBAL:
+        return net
+    return f"{net}_{element}"
+
+
+def track_of(net):
+    return re.sub(r"_\d+$", "", net)
+
+
+def renamed(device, element):
+    return Mos(
+        f"{device.name}_{element}",
+        device.device,
+        device.w,
+        device.l,
+        tuple(own(net, element) for net in device.gates),
+        tuple(own(net, element) for net in device.columns),
+    )
+
+
+def element_devices(spec, row, element):
+    return [renamed(device, element) for device in dac_element.row_devices(spec, row)]
+
+
+def bands(spec):
+    elements = list(range(spec.elements))
+    return [elements[start:start + PER_BAND] for start in range(0, len(elements), PER_BAND)]
+
+
+def netlist_lines(spec):
+    lines = resistor_array.netlist_lines(spec.resistors)
+    for element in range(spec.elements):
+        for row, _, _, _ in dac_element.ROWS:
+            for device in element_devices(spec, row, element):
+                body = "vdd" if device.polarity == "p" else "vss"
+                lines += device.netlist_lines(body)
+    return lines
+
+
+@dataclass
+class Layout:
+    drawing: Drawing
+    array: resistor_array.ArrayPlan
+    zones: dict
+    band_boxes: list
+
+
+def zone_width(spec):
+    """Width of one element's column: its widest row and the gap to the next."""
+    widest = 0.0
+    for row, _, _, _ in dac_element.ROWS:
+        placed = rows.place(element_devices(spec, row, 0), 0.0)
+        widest = max(widest, placed[-1].x + placed[-1].half_width)
+    return widest + rows.DEVICE_GAP
+
+
+def places(zone_left, count):
+    return [zone_left + FIRST_PLACE + index * PITCH for index in range(count)]
+
+
+def tie_to_metal4(drawing, segment, x):
+    """Extend a met2 segment to x and stack via2, met3, via3 and a met4 landing there."""
+    y = segment.y
+    half = segment.height / 2
+    if x + PATCH / 2 > segment.x2:
+        drawing.paint(segment.layer, Box(segment.x2 - 0.01, y - half, x + PATCH / 2, y + half))
+    if x - PATCH / 2 < segment.x1:
+        drawing.paint(segment.layer, Box(x - PATCH / 2, y - half, segment.x1 + 0.01, y + half))
+    patch = Box(x - PATCH / 2, y - PATCH / 2, x + PATCH / 2, y + PATCH / 2)
+    drawing.paint("metal2", patch)
+    drawing.paint("metal3", Box(x - METAL3_PATCH / 2, y - METAL3_PATCH / 2, x + METAL3_PATCH / 2, y + METAL3_PATCH / 2))
+    drawing.paint("metal4", patch)
+    drawing.paint("via2", Box(x - VIA2 / 2, y - VIA2 / 2, x + VIA2 / 2, y + VIA2 / 2))
+    drawing.paint("via3", Box(x - VIA3 / 2, y - VIA3 / 2, x + VIA3 / 2, y + VIA3 / 2))
+
+
+def draw(spec):
+    drawing = Drawing(spec.cell)
+    request = spec.resistors
+    if spec.elements > 4 * PER_BAND:
+        raise LayoutError(f"{spec.cell}: the drops of {spec.elements} elements do not fit under one array")
+
+    # resistor array, stripes from y = 0 up
+    array = resistor_array.draw(drawing, request, 0.0, 0.0, port_nets=("vrefp", "vrefm"))
+    ring = array.ring
+
+    # element columns under the array
+    width = zone_width(spec)
+    left = ring.x1 + 0.5
+    zones = {}
+    for band in bands(spec):
+        for slot, element in enumerate(band):
+            zones[element] = left + slot * width
+    straps_left = left + min(PER_BAND, spec.elements) * width
+    if straps_left + len(("outp", "outn", "vcm", "vdd", "vss")) * PITCH > ring.x2:
+        raise LayoutError(f"{spec.cell}: {PER_BAND} element columns of {width:.2f} um are wider than the array")
+
+    segments = [rows.Segment("vss", "metal1", ring.y1 + resistor_array.RING / 2, ring.x1, ring.x2, resistor_array.RING)]
+    top = ring.y1 - ROW_GAP
+    band_boxes = []
+    for number, band in enumerate(bands(spec)):
+        band_segments = []
+        band_top = top
+        for row, tap, columns, gates in dac_element.ROWS:
+            devices = []
+            for element in band:
+                devices += rows.place(element_devices(spec, row, element), zones[element])
+            probe = rows.draw_row(Drawing("probe"), devices, 0.0, tap, list(columns), list(gates), track_of)
+            bottom = top - probe.outline.y2
+            plan = rows.draw_row(drawing, devices, bottom, tap, list(columns), list(gates), track_of)
+            band_segments += plan.segments
+            top = plan.outline.y1 - ROW_GAP
+        band_boxes.append((band_top, top + ROW_GAP))
+        segments += band_segments
+
+        # local straps and the metal4 drops of the inner nodes, each element in its own column
+        for element in band:
+            spots = places(zones[element], 2 * PER_BAND + len(LOCAL))
+            for index, net in enumerate(LOCAL):
+                box = rows.strap(drawing, band_segments, own(net, element), spots[2 * PER_BAND + index])
+                if box is None:
+                    raise LayoutError(f"{spec.cell}: {own(net, element)} has fewer than two segments")
+                if net in ("d", "en"):
+                    drawing.label(own(net, element), "metal3", box)
+            for index, net in enumerate(INNER):
+                name = own(net, element)
+                x = spots[2 * number + index]
+                (low,) = [segment for segment in band_segments if segment.net == name]
+                high = rows.Segment(name, "metal2", array.tracks[name], array.inner.x1, array.inner.x2, resistor_array.TRACK)
+                tie_to_metal4(drawing, low, x)
+                tie_to_metal4(drawing, high, x)
+                drawing.paint("metal4", Box(x - PATCH / 2, low.y, x + PATCH / 2, high.y))
+
+    # block straps of the shared nets, right of the element columns
+    x = straps_left + rows.STRAP / 2
+    for net in ("outp", "outn", "vcm", "vdd", "vss"):
+        box = rows.strap(drawing, segments, net, x)
+        if box is None:
+            raise LayoutError(f"{spec.cell}: {net} has fewer than two segments")
+        if net != "vss":
+            drawing.label(net, "metal3", box)
+        x += PITCH
+
+    # ports in the order of the schematic
+    order = ports(spec.elements)
+    named = [label for label in drawing.labels if label.port]
+    missing = set(order) - {label.text for label in named}
+    if missing:
+        raise LayoutError(f"{spec.cell}: no label carries the ports {sorted(missing)}")
+    drawing.labels.sort(key=lambda label: order.index(label.text) if label.port else len(order))
+    return Layout(drawing, array, zones, band_boxes)
