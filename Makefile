@@ -1,9 +1,9 @@
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := resistor_array switch_pair dac_element feedback_dac
+CELLS := resistor_array switch_pair dac_element feedback_dac mim_array pnp_tile
 CONFIGS := primitives dac
 
-.PHONY: all views check test signoff update-views clean
+.PHONY: all views check test layout-check signoff update-views clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -24,14 +24,22 @@ build/gds/%.gds build/lef/%.lef: build/tcl/%.tcl
 	{ echo "# $*, written by Magic from the script that sielay.build makes of specs/$*.yaml; refreshed by make update-views"; \
 		cat build/mag/$*/$*.lef; } > build/lef/$*.lef
 
-# the committed netlists and LEF views are refreshed here only, before a commit
+# the committed netlists, LEF views and datasheet pictures are refreshed here only, before a commit
 update-views: views
 	cp $(CELLS:%=build/cells/%.spice) cells/
 	cp $(CELLS:%=build/lef/%.lef) lef/
+	$(PYTHON) doc/feedback_dac/picture.py
 
 check: views
 	$(MAKE) test
+	$(MAKE) layout-check
 	$(MAKE) signoff
+
+# the project's own check of dummies, ring and array order, which extraction cannot see
+layout-check: build/gds/resistor_array.gds build/gds/feedback_dac.gds
+	mkdir -p build/layout_check
+	$(PYTHON) -m sielay.layout_check specs/resistor_array.yaml build/gds/resistor_array.gds --report build/layout_check/resistor_array.txt
+	$(PYTHON) -m sielay.layout_check specs/feedback_dac.yaml build/gds/feedback_dac.gds --report build/layout_check/feedback_dac.txt
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from sielay import request as requests
-from sielay import dac_element, feedback_dac, resistor_array, rows, switch_pair
+from sielay import dac_element, feedback_dac, mim_array, pnp_tile, resistor_array, rows, switch_pair
 from sielay.drawing import TEMPLATES, Box, Drawing, LayoutError
 
 
@@ -43,11 +43,19 @@ def feedback_dac_cell(spec):
     return layout.drawing, feedback_dac.ports(spec.elements), feedback_dac.netlist_lines(spec)
 
 
+def mim_array_cell(spec):
+    drawing = Drawing(spec.cell)
+    mim_array.draw(drawing, spec)
+    return drawing, mim_array.ports(spec), mim_array.netlist_lines(spec)
+
+
 BUILDERS = {
     requests.FeedbackDacSpec: feedback_dac_cell,
     requests.ElementSpec: dac_element_cell,
     requests.SwitchPairRequest: switch_pair_cell,
     requests.ResistorArrayRequest: resistor_array_cell,
+    requests.MimArrayRequest: mim_array_cell,
+    requests.PnpTileRequest: pnp_tile.cell,
 }
 
 

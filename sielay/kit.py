@@ -27,3 +27,9 @@ def model_name(device):
 
 def resistor_model(width):
     return "sky130_fd_pr__res_xhigh_po_" + f"{width:.2f}".replace(".", "p")
+
+
+# cap_mim_m3_1 sides that Magic's generator accepts; it rounds a side up to the next 0.01 um
+MIM_LEAST = 2.0
+MIM_MOST = 30.0
+MIM_GRID = 0.01

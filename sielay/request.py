@@ -208,7 +208,7 @@ def parse(data, source):
 
     if "primitive" not in data:
         _fail(source, "primitive", "required key is missing")
-    parsers = {"resistor_array": _resistor_array, "switch_pair": _switch_pair}
+    parsers = {"resistor_array": _resistor_array, "switch_pair": _switch_pair, "mim_array": _mim_array, "pnp_tile": _pnp_tile}
     primitive = data["primitive"]
     if not isinstance(primitive, str) or primitive not in parsers:
         _fail(source, "primitive", f"unknown primitive {primitive!r}, expected one of {', '.join(parsers)}")
@@ -504,3 +504,248 @@ def _length(source, key, value, device):
     if l < lmin - SLACK:
         _fail(source, key, f"{l:g} um is below the {lmin:g} um least length of {device}")
     return l
+
+
+MIM_KEYS = ("w", "l", "groups", "order")
+MIM_OPTIONAL = ("dummy_ring",)
+MIM_GROUP_KEYS = ("units", "top", "bottom")
+
+# the dummies and the substrate ring of a MIM array are on this net
+MIM_DUMMY_NET = "vss"
+
+
+@dataclass(frozen=True)
+class MimGroup:
+    name: str
+    units: int
+    top: str
+    bottom: str
+
+
+@dataclass(frozen=True)
+class MimArrayRequest:
+    cell: str
+    kit: str
+    w: float
+    l: float
+    groups: tuple[MimGroup, MimGroup]
+    order: tuple[tuple[str, ...], ...]
+    dummy_ring: bool
+
+    def group(self, name):
+        for group in self.groups:
+            if group.name == name:
+                return group
+        raise KeyError(name)
+
+
+def places(order, name):
+    """(column, row) of every unit of a group; rows count from the first one listed."""
+    return [(column, row) for row, names in enumerate(order) for column, entry in enumerate(names) if entry == name]
+
+
+def centroid(order, name):
+    found = places(order, name)
+    return (sum(column for column, _ in found) / len(found), sum(row for _, row in found) / len(found))
+
+
+def _mim_array(source, data, path, cell, kit_name):
+    _keys(source, data, path, MIM_KEYS, MIM_OPTIONAL)
+
+    def key(name):
+        return _join(path, name)
+
+    # unit size
+    sides = {}
+    for side in ("w", "l"):
+        value = _size(source, key(side), data[side])
+        if value < kit.MIM_LEAST - SLACK:
+            _fail(source, key(side), f"{value:g} um is below the {kit.MIM_LEAST:g} um least side of cap_mim_m3_1")
+        if value > kit.MIM_MOST + SLACK:
+            _fail(source, key(side), f"{value:g} um is above the {kit.MIM_MOST:g} um largest side of cap_mim_m3_1")
+        if abs(round(value / kit.MIM_GRID) * kit.MIM_GRID - value) > SLACK:
+            _fail(
+                source,
+                key(side),
+                f"{value:g} um is off the {kit.MIM_GRID:g} um grid on which Magic's generator draws the capacitor",
+            )
+        sides[side] = value
+
+    # groups
+    groups_key = key("groups")
+    if not isinstance(data["groups"], dict) or len(data["groups"]) != 2:
+        _fail(source, groups_key, "must map exactly two group names to their units and nets")
+    groups = []
+    for name, entry in data["groups"].items():
+        name = _name(source, groups_key, name)
+        group_key = f"{groups_key}.{name}"
+        _keys(source, entry, group_key, MIM_GROUP_KEYS)
+        units = _count(source, f"{group_key}.units", entry["units"], least=1)
+        top = _name(source, f"{group_key}.top", entry["top"])
+        bottom = _name(source, f"{group_key}.bottom", entry["bottom"])
+        if top == bottom:
+            _fail(source, group_key, f"both plates are on net {top}")
+        for plate, net in (("top", top), ("bottom", bottom)):
+            if net == MIM_DUMMY_NET:
+                _fail(source, f"{group_key}.{plate}", f"{net} is the net of the dummies and the substrate ring")
+        groups.append(MimGroup(name=name, units=units, top=top, bottom=bottom))
+    first, second = groups
+    if first.top == second.top:
+        _fail(source, f"{groups_key}.{second.name}.top", f"net {second.top} is the top plate of group {first.name} too")
+    for own, other in ((first, second), (second, first)):
+        if own.top == other.bottom:
+            _fail(source, f"{groups_key}.{own.name}.top", f"net {own.top} is the bottom plate of group {other.name}")
+
+    # placement order, rows of group names
+    order_key = key("order")
+    if not isinstance(data["order"], list) or not data["order"]:
+        _fail(source, order_key, "must be a non-empty list of rows of group names")
+    names = [group.name for group in groups]
+    order = []
+    for row_index, row in enumerate(data["order"]):
+        row_key = f"{order_key}[{row_index}]"
+        if not isinstance(row, list) or not row:
+            _fail(source, row_key, "must be a non-empty list of group names")
+        if order and len(row) != len(order[0]):
+            _fail(source, row_key, f"holds {len(row)} units, the first row {len(order[0])}")
+        for column, entry in enumerate(row):
+            entry_key = f"{row_key}[{column}]"
+            if _name(source, entry_key, entry) not in names:
+                _fail(source, entry_key, f"{entry} is not a group ({', '.join(names)})")
+        order.append(tuple(row))
+    for group in groups:
+        placed = len(places(order, group.name))
+        if placed != group.units:
+            _fail(source, order_key, f"group {group.name} is placed {placed} times but has {group.units} units")
+
+    # common centroid, compared exactly as sums over the other group's count
+    sums = {}
+    for group in groups:
+        found = places(order, group.name)
+        sums[group.name] = (sum(column for column, _ in found), sum(row for _, row in found))
+    if any(sums[first.name][axis] * second.units != sums[second.name][axis] * first.units for axis in (0, 1)):
+        where = ", ".join("{} at ({:g}, {:g})".format(group.name, *centroid(order, group.name)) for group in groups)
+        _fail(source, order_key, f"the groups have no common centroid ({where}, as column and row)")
+
+    return MimArrayRequest(
+        cell=cell,
+        kit=kit_name,
+        w=sides["w"],
+        l=sides["l"],
+        groups=(first, second),
+        order=tuple(order),
+        dummy_ring=_flag(source, key("dummy_ring"), data.get("dummy_ring", True)),
+    )
+
+
+PNP_DEVICE = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+
+# the kit's other pnp, and why the tile does not take it
+PNP_REFUSED = {
+    "sky130_fd_pr__pnp_05v5_W0p68L0p68": (
+        "its delta-Vbe at 1 uA per unit is 5.4 % above kT/q ln 8 at tt, beyond the 2 % of the pnp_ptat row"
+    ),
+}
+
+# the generator's own step, which keeps neighbouring bases 1.27 um apart (nwell.2a)
+PNP_STEP = 6.44
+
+PNP_KEYS = ("device", "pitch", "ratio", "placement", "ring", "nets")
+PNP_NETS = ("unit_emitter", "group_emitter", "base", "collector")
+PNP_PLACES = ("unit", "group")
+PNP_SIDE = 3
+
+
+@dataclass(frozen=True)
+class PnpTileRequest:
+    cell: str
+    kit: str
+    device: str
+    pitch: float
+    ratio: tuple[int, int]
+    placement: tuple[tuple[str, ...], ...]
+    ring: bool
+    unit_emitter: str
+    group_emitter: str
+    base: str
+    collector: str
+
+    @property
+    def ports(self):
+        return (self.unit_emitter, self.group_emitter, self.base, self.collector)
+
+
+def _pnp_tile(source, data, path, cell, kit_name):
+    _keys(source, data, path, PNP_KEYS)
+
+    def key(name):
+        return _join(path, name)
+
+    # device and pitch
+    device = data["device"]
+    if isinstance(device, str) and device in PNP_REFUSED:
+        _fail(source, key("device"), f"{device} is not used: {PNP_REFUSED[device]}")
+    if device != PNP_DEVICE:
+        _fail(source, key("device"), f"unknown device {device!r}, the tile takes only {PNP_DEVICE}")
+    pitch = _size(source, key("pitch"), data["pitch"])
+    if pitch < PNP_STEP - SLACK:
+        _fail(source, key("pitch"), f"{pitch:g} um is below {PNP_STEP:g} um, the step of the pnp generator")
+
+    # placement, the unit in the centre and the group around it
+    placement_key = key("placement")
+    rows = data["placement"]
+    if not isinstance(rows, list) or len(rows) != PNP_SIDE:
+        _fail(source, placement_key, f"must be {PNP_SIDE} rows of {PNP_SIDE} places, not {rows!r}")
+    placement = []
+    for row, entries in enumerate(rows):
+        row_key = f"{placement_key}[{row}]"
+        if not isinstance(entries, list) or len(entries) != PNP_SIDE:
+            _fail(source, row_key, f"must be a row of {PNP_SIDE} places, not {entries!r}")
+        for column, entry in enumerate(entries):
+            if not isinstance(entry, str) or entry not in PNP_PLACES:
+                _fail(source, f"{row_key}[{column}]", f"unknown place {entry!r}, expected unit or group")
+        placement.append(tuple(entries))
+    centre = PNP_SIDE // 2
+    if placement[centre][centre] != "unit":
+        _fail(source, f"{placement_key}[{centre}][{centre}]", "must be the unit, which the eight group devices surround")
+    for row, entries in enumerate(placement):
+        for column, entry in enumerate(entries):
+            if entry == "unit" and (row, column) != (centre, centre):
+                _fail(source, f"{placement_key}[{row}][{column}]", "must be group, because only the centre holds the unit")
+
+    # ratio, as the placement gives it
+    ratio_key = key("ratio")
+    value = data["ratio"]
+    if not isinstance(value, list) or len(value) != 2:
+        hint = " (unquoted, YAML reads 1:8 as the base-60 number 68)" if isinstance(value, int) else ""
+        _fail(source, ratio_key, f"must be [unit, group], two whole numbers, not {value!r}{hint}")
+    ratio = tuple(_count(source, f"{ratio_key}[{index}]", count, least=1) for index, count in enumerate(value))
+    placed = tuple(sum(entries.count(place) for entries in placement) for place in PNP_PLACES)
+    if ratio != placed:
+        _fail(source, ratio_key, f"{ratio[0]}:{ratio[1]} is not the placement's {placed[0]}:{placed[1]}")
+
+    ring = _flag(source, key("ring"), data["ring"])
+    if not ring:
+        _fail(source, key("ring"), "the tile is drawn with its substrate ring only, which carries the collector on metal1")
+
+    # nets, four distinct
+    nets_key = key("nets")
+    _keys(source, data["nets"], nets_key, PNP_NETS)
+    nets = {}
+    for role in PNP_NETS:
+        net = _name(source, f"{nets_key}.{role}", data["nets"][role])
+        for other, taken in nets.items():
+            if taken == net:
+                _fail(source, f"{nets_key}.{role}", f"net {net} is already {_join(nets_key, other)}")
+        nets[role] = net
+
+    return PnpTileRequest(
+        cell=cell,
+        kit=kit_name,
+        device=device,
+        pitch=pitch,
+        ratio=ratio,
+        placement=tuple(placement),
+        ring=ring,
+        **nets,
+    )

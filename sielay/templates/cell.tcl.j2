@@ -1,6 +1,8 @@
 snap internal
 drc off
 load {{ drawing.name }} -silent
+# a fixed-layout generator such as the pnp places its kit cell at the box, so the box is put in the new cell first
+box 0 0 0 0
 
 {% for item in drawing.generated.values() %}
 magic::gencell sky130::{{ item.generator }} tmp {% for key, value in item.params %}{{ key }} {{ value }} {% endfor %}

@@ -1,0 +1,378 @@
+import contextlib
+import io
+import random
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from sielay import layout_check
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# synthetic array, in nm
+PITCH = 900
+WIDTH = 690
+HEAD = 2080
+BODY = 4000
+HEIGHT = 2 * HEAD + BODY
+TRACK = 320
+TRACK_PITCH = 600
+CHANNEL_TOP = -1000
+RING = 500
+RING_GAP = 800
+GRID = 5
+
+SPEC = """\
+primitive: resistor_array
+kit: sky130
+cell: synthetic
+width: 0.69
+stripe_length: 4
+stripes_per_unit: 2
+stripe_pitch: 0.90
+units:
+  - {name: a, nets: [ta, na]}
+  - {name: b, nets: [tb, nb]}
+  - {name: c, nets: [na, mid]}
+  - {name: d, nets: [nb, mid]}
+order: [%s]
+dummies: 2
+ring: true
+ports: [ta, tb, mid]
+"""
+ORDER = ("a", "b", "d", "c")
+NETS = {"a": ("ta", "na"), "b": ("tb", "nb"), "c": ("na", "mid"), "d": ("nb", "mid")}
+
+
+@dataclass(frozen=True)
+class Array:
+    order: tuple = ORDER
+    left: int = 2
+    right: int = 2
+    gap: tuple = ()
+    ring_edge: int | None = None
+    outside: bool = False
+    open_strap: str | None = None
+    no_contact: str | None = None
+    top: str = "synthetic"
+
+
+def box(shapes, layer, x1, y1, x2, y2):
+    shapes[layer].append(db.Box(x1, y1, x2, y2))
+
+
+def draw(array, path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(array.top)
+    names = ("poly", "marker", "implant", "licon", "li1", "mcon", "met1", "via1", "met2", "tap", "psdm")
+    specs = ((66, 20), (66, 13), (79, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (65, 44), (94, 20))
+    shapes = {name: [] for name in names}
+    columns = ["dummy"] * array.left + [unit for unit in array.order for _ in range(2)] + ["dummy"] * array.right
+    nets = []
+    for unit in array.order:
+        nets += [net for net in NETS[unit] if net not in nets]
+    tracks = {net: CHANNEL_TOP - number * TRACK_PITCH for number, net in enumerate(nets)}
+
+    # ring around every stripe, or all but the last when that one is to stand outside
+    placed = [index * PITCH for index in range(len(columns))]
+    inside = placed[:-1] if array.outside else placed
+    inner = [inside[0] - RING_GAP, min(tracks.values()) - TRACK // 2 - RING_GAP, inside[-1] + WIDTH + RING_GAP, HEIGHT + RING_GAP]
+    if array.ring_edge is not None:
+        inner[2] = placed[-1] + WIDTH + array.ring_edge
+    if array.outside:
+        placed[-1] = inner[2] + RING + 2 * PITCH
+    x1, y1, x2, y2 = inner
+
+    # stripes and heads
+    members = {}
+    for column, x in zip(columns, placed):
+        box(shapes, "poly", x, 0, x + WIDTH, HEIGHT)
+        box(shapes, "marker", x, HEAD, x + WIDTH, HEAD + BODY)
+        box(shapes, "implant", x - 290, -90, x + WIDTH + 290, HEIGHT + 90)
+        first = column != "dummy" and column not in members
+        for bottom in (0, HEIGHT - HEAD):
+            if not (first and bottom == 0 and column == array.no_contact):
+                box(shapes, "licon", x + 250, bottom + 200, x + 440, bottom + HEAD - 200)
+            box(shapes, "li1", x, bottom, x + WIDTH, bottom + HEAD)
+            box(shapes, "mcon", x + 260, bottom + 300, x + 430, bottom + HEAD - 300)
+            box(shapes, "met1", x + 50, bottom + 60, x + WIDTH - 50, bottom + HEAD - 60)
+            if column == "dummy":
+                if x < (x1 + x2) / 2:
+                    box(shapes, "met1", x1 - RING // 2, bottom + 60, x + WIDTH - 50, bottom + HEAD - 60)
+                else:
+                    box(shapes, "met1", x + 50, bottom + 60, x2 + RING // 2, bottom + HEAD - 60)
+        if column != "dummy":
+            members.setdefault(column, []).append(x)
+
+    # straps, terminals, tracks
+    for unit, (left, right) in members.items():
+        if unit != array.open_strap:
+            box(shapes, "met1", left + 50, HEIGHT - HEAD + 60, right + WIDTH - 50, HEIGHT - 60)
+        for x, net in zip((left, right), NETS[unit]):
+            centre = x + WIDTH // 2
+            track = tracks[net]
+            box(shapes, "met1", centre - 160, track - 160, centre + 160, 1000)
+            box(shapes, "via1", centre - 130, track - 130, centre + 130, track + 130)
+    for net, track in tracks.items():
+        box(shapes, "met2", x1, track - TRACK // 2, x2, track + TRACK // 2)
+        cell.shapes(layout.layer(69, 5)).insert(db.Text(net, db.Trans(db.Vector((x1 + x2) // 2, track))))
+
+    # ring, a one-step slit in the top side of each layer named in gap
+    sides = (
+        (x1 - RING, y1 - RING, x2 + RING, y1),
+        (x1 - RING, y2, x2 + RING, y2 + RING),
+        (x1 - RING, y1, x1, y2),
+        (x2, y1, x2 + RING, y2),
+    )
+    middle = (x1 + x2) // 2
+    for layer in ("tap", "li1", "met1"):
+        for number, side in enumerate(sides):
+            if number == 1 and layer in array.gap:
+                box(shapes, layer, side[0], side[1], middle, side[3])
+                box(shapes, layer, middle + GRID, side[1], side[2], side[3])
+            else:
+                box(shapes, layer, *side)
+    for side in sides:
+        box(shapes, "psdm", side[0] - 125, side[1] - 125, side[2] + 125, side[3] + 125)
+    for x, y in ((x1 - RING // 2, y1 - RING // 2), (x2 + RING // 2, y2 + RING // 2)):
+        box(shapes, "licon", x - 85, y - 85, x + 85, y + 85)
+        box(shapes, "mcon", x - 85, y - 85, x + 85, y + 85)
+    cell.shapes(layout.layer(68, 5)).insert(db.Text("vss", db.Trans(db.Vector(middle, y1 - RING // 2))))
+
+    for name, spec in zip(names, specs):
+        target = cell.shapes(layout.layer(*spec))
+        for shape in shapes[name]:
+            target.insert(shape)
+    layout.write(str(path))
+    return path
+
+
+def spec_file(folder, order=ORDER):
+    path = folder / "synthetic.yaml"
+    path.write_text(SPEC % ", ".join(order))
+    return path
+
+
+def run(folder, array=Array(), order=ORDER):
+    spec = spec_file(folder, order)
+    gds = draw(array, folder / "synthetic.gds")
+    report = folder / "report.txt"
+    output = []
+    code = run_main([str(spec), str(gds), "--report", str(report)], output)
+    return code, output, report.read_text()
+
+
+def run_main(argv, output):
+    buffer = io.StringIO()
+    with contextlib.redirect_stdout(buffer):
+        code = layout_check.main(argv)
+    output.extend(buffer.getvalue().splitlines())
+    return code
+
+
+def failures(output):
+    return [line[len("fail: "):] for line in output if line.startswith("fail: ")]
+
+
+def row(text, item):
+    for line in text.splitlines():
+        if line.startswith(item + "  "):
+            return line.split()[len(item.split()):]
+    raise AssertionError(f"no row {item} in the report")
+
+
+# clean array
+
+def test_clean_synthetic_array_passes(tmp_path):
+    code, output, report = run(tmp_path)
+    assert code == 0, output
+    assert output[-1] == "layout check PASS"
+    assert failures(output) == []
+    assert row(report, "stripes found") == ["12", "12", "pass"]
+    assert row(report, "dummies left") == ["2", "2", "pass"]
+    assert row(report, "dummies right") == ["2", "2", "pass"]
+    assert row(report, "ring closed") == ["yes", "yes", "pass"]
+    assert row(report, "ring enclosing") == ["yes", "yes", "pass"]
+    assert row(report, "order match") == ["yes", "yes", "pass"]
+    assert report.rstrip().endswith("verdict: PASS")
+
+
+def test_ring_touching_the_last_stripe_passes(tmp_path):
+    code, output, _ = run(tmp_path, Array(ring_edge=0))
+    assert code == 0, output
+
+
+# dummies
+
+@pytest.mark.parametrize("end", ["left", "right"])
+def test_one_dummy_short_fails(tmp_path, end):
+    code, output, report = run(tmp_path, replace(Array(), **{end: 1}))
+    assert code == 1
+    assert output[-1] == "layout check FAIL"
+    assert f"dummies at the {end} end: 1 found, 2 expected" in failures(output)
+    assert "stripes found: 11, 12 expected" in failures(output)
+    assert row(report, f"dummies {end}") == ["1", "2", "fail"]
+
+
+# ring
+
+@pytest.mark.parametrize("layers", [("tap", "li1", "met1"), ("tap",), ("li1",), ("met1",)])
+def test_ring_gap_of_one_grid_step_fails(tmp_path, layers):
+    code, output, report = run(tmp_path, Array(gap=layers))
+    assert code == 1
+    found = failures(output)
+    for layer in layers:
+        assert f"guard ring is open on {layer}: no closed {layer} loop around the array" in found
+    assert len(found) == len(layers)
+    assert row(report, "ring closed")[0] == "no"
+
+
+def test_ring_not_enclosing_a_stripe_fails(tmp_path):
+    code, output, report = run(tmp_path, Array(outside=True))
+    assert code == 1
+    found = failures(output)
+    assert any(line.startswith("guard ring on tap does not enclose stripe 12 ") for line in found), found
+    assert row(report, "ring closed")[0] == "yes"
+    assert row(report, "ring enclosing")[0] == "no"
+
+
+def test_ring_over_the_edge_of_a_stripe_fails(tmp_path):
+    code, output, _ = run(tmp_path, Array(ring_edge=-GRID))
+    assert code == 1
+    assert [line.split(" (")[0] for line in failures(output)] == ["guard ring on tap does not enclose stripe 12"]
+
+
+# order
+
+def test_swapped_units_fail(tmp_path):
+    code, output, report = run(tmp_path, Array(order=("b", "a", "d", "c")))
+    assert code == 1
+    assert failures(output) == [
+        "order differs at unit position 1: expected a, found b",
+        "order differs at unit position 2: expected b, found a",
+    ]
+    assert row(report, "order match") == ["no", "yes", "fail"]
+
+
+def test_swapped_units_other_way_round_fail(tmp_path):
+    code, output, _ = run(tmp_path, order=("b", "a", "d", "c"))
+    assert code == 1
+    assert failures(output) == [
+        "order differs at unit position 1: expected b, found a",
+        "order differs at unit position 2: expected a, found b",
+    ]
+
+
+def test_swapped_units_far_apart_fail(tmp_path):
+    code, output, _ = run(tmp_path, Array(order=("c", "b", "d", "a")))
+    assert code == 1
+    assert failures(output) == [
+        "order differs at unit position 1: expected a, found c",
+        "order differs at unit position 4: expected c, found a",
+    ]
+
+
+# tracing
+
+def test_open_strap_cannot_be_traced(tmp_path):
+    code, output, report = run(tmp_path, Array(open_strap="d"))
+    assert code == 1
+    found = failures(output)
+    assert [line.split(" (")[0] for line in found] == ["stripe 7", "stripe 8"]
+    assert all(line.endswith("cannot be traced: its top head reaches no labelled net") for line in found)
+    assert row(report, "stripes traced")[:2] == ["10", "12"]
+
+
+def test_missing_head_contact_cannot_be_traced(tmp_path):
+    code, output, _ = run(tmp_path, Array(no_contact="a"))
+    assert code == 1
+    assert failures(output) == ["stripe 3 (x = 1.80 um) cannot be traced: its bottom head reaches no labelled net"]
+
+
+# unusable inputs
+
+def test_missing_spec_is_an_error(tmp_path):
+    gds = draw(Array(), tmp_path / "synthetic.gds")
+    output = []
+    code = run_main([str(tmp_path / "absent.yaml"), str(gds)], output)
+    assert code == 2
+    assert output == [f"error: {tmp_path / 'absent.yaml'}: no such spec file", "layout check FAIL"]
+
+
+def test_garbled_spec_is_an_error(tmp_path):
+    gds = draw(Array(), tmp_path / "synthetic.gds")
+    output = []
+    code = run_main([str(ROOT / "tests" / "cases" / "request_garbled.yaml"), str(gds)], output)
+    assert code == 2
+    assert "not valid YAML" in output[0]
+    assert output[-1] == "layout check FAIL"
+
+
+def test_missing_gds_is_an_error(tmp_path):
+    spec = spec_file(tmp_path)
+    report = tmp_path / "report.txt"
+    output = []
+    code = run_main([str(spec), str(tmp_path / "absent.gds"), "--report", str(report)], output)
+    assert code == 2
+    assert output == [f"error: {tmp_path / 'absent.gds'}: no such GDS file", "layout check FAIL"]
+    assert report.read_text().rstrip().endswith("verdict: FAIL")
+
+
+def test_garbled_gds_is_an_error(tmp_path):
+    spec = spec_file(tmp_path)
+    gds = tmp_path / "garbled.gds"
+    gds.write_bytes(random.Random(130).randbytes(4096))
+    output = []
+    code = run_main([str(spec), str(gds)], output)
+    assert code == 2
+    assert output[0].startswith(f"error: {gds}: cannot be read as GDS")
+    assert output[-1] == "layout check FAIL"
+
+
+def test_truncated_gds_is_an_error(tmp_path):
+    spec = spec_file(tmp_path)
+    whole = draw(Array(), tmp_path / "whole.gds").read_bytes()
+    gds = tmp_path / "truncated.gds"
+    gds.write_bytes(whole[: len(whole) // 2])
+    output = []
+    code = run_main([str(spec), str(gds)], output)
+    assert code == 2
+    assert output[0].startswith(f"error: {gds}: cannot be read as GDS")
+
+
+def test_other_top_cell_is_an_error(tmp_path):
+    spec = spec_file(tmp_path)
+    gds = draw(Array(top="other"), tmp_path / "other.gds")
+    output = []
+    code = run_main([str(spec), str(gds)], output)
+    assert code == 2
+    assert output == [f"error: {gds}: the top cell is other, not the spec's cell synthetic", "layout check FAIL"]
+
+
+# real builds, made by make views ahead of the tests
+
+@pytest.mark.parametrize("cell, stripes", [("resistor_array", 18), ("feedback_dac", 62)])
+def test_built_view_passes(tmp_path, cell, stripes):
+    gds = ROOT / "build" / "gds" / f"{cell}.gds"
+    assert gds.is_file(), f"{gds} is not built; run make views first"
+    report = tmp_path / "report.txt"
+    start = time.monotonic()
+    result = subprocess.run(
+        [sys.executable, "-m", "sielay.layout_check", f"specs/{cell}.yaml", str(gds), "--report", str(report)],
+        cwd=ROOT,
+        capture_output=True,
+        text=True,
+    )
+    elapsed = time.monotonic() - start
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines()[-1] == "layout check PASS"
+    assert row(report.read_text(), "stripes found") == [str(stripes), str(stripes), "pass"]
+    assert re.search(r"^verdict: PASS$", report.read_text(), re.MULTILINE)
+    assert elapsed < 20
