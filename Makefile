@@ -3,13 +3,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := resistor_array switch_pair dac_element feedback_dac mim_array pnp_tile
 CONFIGS := primitives dac
 
-.PHONY: all views check test layout-check signoff update-views clean
+.PHONY: all views osdi check test layout-check signoff update-views clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
 all: views
 
-views: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/cells/%.spice)
+views: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/cells/%.spice) osdi
 
 build/tcl/%.tcl build/cells/%.spice: specs/%.yaml sielay/*.py sielay/templates/*
 	$(PYTHON) -m sielay.build --cells build/cells --build build $<
@@ -24,13 +24,19 @@ build/gds/%.gds build/lef/%.lef: build/tcl/%.tcl
 	{ echo "# $*, written by Magic from the script that sielay.build makes of specs/$*.yaml; refreshed by make update-views"; \
 		cat build/mag/$*/$*.lef; } > build/lef/$*.lef
 
+osdi: $(CELLS:%=build/osdi/%.osdi)
+
+build/osdi/%.osdi: veriloga/%.va
+	mkdir -p build/osdi
+	openvaf $< -o $@
+
 # the committed netlists, LEF views and datasheet pictures are refreshed here only, before a commit
 update-views: views
 	cp $(CELLS:%=build/cells/%.spice) cells/
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	$(PYTHON) doc/feedback_dac/picture.py
 
-check: views
+check: views osdi
 	$(MAKE) test
 	$(MAKE) layout-check
 	$(MAKE) signoff

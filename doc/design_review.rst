@@ -16,27 +16,27 @@ The table keeps the faults found in the release-1 plan before design work began,
      - The corrected code error mixed a code step of 2 (L(c)/D) with a table step of 1, so an ideal DAC with an exact table gave a ratio near 1,000, and a signed maximum of zero divided by zero.
      - high
      - One scale, the mean element D. The table spans 30, the corrected error is L(c)/D - w(c), and both maxima are magnitudes.
-     - Unit tests of the ratio (ideal DAC, one element off with exact table, known table offset, equal maxima in both orders). Not built yet: calibration.
+     - Unit tests of the ratio in ``tests/test_calibration.py``: an ideal DAC with an exact table corrects to zero and prints no ratio, one element off with an exact table gives 0, a table off by a known count gives the known ratio, and equal and unequal maxima are given in both orders.
    * - 2
      - An 8-bit calibration field of 2^-12 D with 5e-5 D of averaging error fails one of 40 samples with probability 0.89 or more.
      - high
-     - 12-bit field of 2^-16 D (range +-3.1 %) and a triangular averaging window.
-     - Post-script Monte Carlo over 1,000 seeded element sets, and the 40-sample rows. Not built yet: calibration and the elements bench.
+     - 12-bit field of 2^-16 D (range +-3.1 %) and a triangular averaging window. The loop model then showed a second error, the code errors that each window's mix of codes carries (3 of 5,000 sets over the row), so each average is corrected with its own code histogram.
+     - ``test_monte_carlo_of_element_sets`` (1,000 seeded sets from 0.05 % to 0.2 % sigma, none out of the field or over 0.125), ``python3 doc/feedback_dac/calibration_study.py``, and the 40-sample rows at the seven corners in ``signoff run signoff/dac.toml``.
    * - 3
      - The short-resistor fault edited the single stripe length, so every element grew alike and the calibrated-error row still passed.
      - high
      - Each unit of a resistor request takes its own length, and the fault shortens rp of element 5 alone.
-     - The per-unit length is in the request loader and its tests. Not built yet: the fault run, which needs the elements bench.
+     - ``test_length_override_changes_one_unit`` (the patched netlist changes exactly the two stripes of rp_5), ``test_short_resistor_saturates_and_fails_the_row`` (ratio 0.867 in the model), and the fault short_resistor in ``signoff/dac.toml``, which must fail the calibrated_error row.
    * - 4
      - With the W0p68L0p68 device the pnp tile's delta-Vbe is 5.4 % above kT/q ln 8, and W3p40L3p40 is still 1.1 % to 1.3 % above.
      - high
      - The tile uses W3p40L3p40 at 1 uA per unit against a 2 % row.
-     - The pnp_ptat bench at the seven corners. Not built yet: the pnp tile.
+     - The pnp_ptat bench at the seven corners on the extracted tile, 1.11 % to 1.29 % (``signoff run signoff/primitives.toml``).
    * - 5
      - Magic's multi-stripe resistor generator puts the DAC over its 40,000 um^2 area.
      - high
      - Single-stripe generator cells at the request's pitch (0.90 um).
-     - Signoff DRC of resistor_array and dac_element at 0.90 um passes (``signoff run signoff/primitives.toml``, ``signoff run signoff/dac.toml``). Not built yet: the area row, which needs feedback_dac.
+     - Signoff DRC of resistor_array, dac_element and feedback_dac at 0.90 um passes, and the area row reads 38,637 um^2 for feedback_dac (``signoff run signoff/dac.toml``).
    * - 6
      - Settling read the total output current, which carries the substrate-capacitance tail of every resistor.
      - medium
@@ -46,27 +46,27 @@ The table keeps the faults found in the release-1 plan before design work began,
      - The switch was sized on 3.2 MOhm, but ss_cold pairs with res low, 2.72 MOhm.
      - medium
      - Switch share taken against the res corner's own resistor value.
-     - The element bench measures the share on the extracted element at every corner (row element_switch_error). Not built yet: the switches bench on feedback_dac and the W/4 fault.
+     - The switches bench on the extracted feedback_dac at every corner, worst 0.0778 % at ss_cold, and the W/4 fault switch_width, 0.304 % at ss_cold (``signoff sim signoff/dac.toml switches``).
    * - 8
      - The CI budget left out the second pass of the Monte Carlo rows that the calibrated-error fault makes.
      - medium
      - Budget of 560 elements runs, all DC points in one ngspice run.
-     - Not built yet: the elements bench and the fault.
+     - ``benches/elements.sp`` holds all 31 points in one ngspice run, and the loop runs the 16 removals together. The measured CI time is in the budget table of ``doc/feedback_dac.rst``.
    * - 9
      - A calibration offset of +4 in element units moved the code by 2, and code 7 still occurred.
      - medium
      - Offsets of +-4 code steps, and a loop that fails on any cycle that would switch a removed element.
-     - Not built yet: the behavioural loop and its tests.
+     - ``test_no_crossings_at_four_code_steps`` and ``test_offset_of_four_elements_switches_removed_ones`` in ``tests/test_calibration.py``.
    * - 10
      - A run without mismatch gives a meaningless calibrated-error ratio.
      - medium
      - No ratio is printed when the largest code error is under 10 field steps, and the row is judged on Monte Carlo samples only.
-     - Not built yet: the elements bench post script.
+     - ``test_ideal_elements_print_no_ratio``, and the elements bench at each corner without mismatch, which prints 'no cal_ratio' (``signoff sim signoff/dac.toml elements --corner tt``).
    * - 11
      - A conducting PMOS switch has its highest on-resistance at ss and 1.89 V, where the body bias is largest, and no locked corner has that supply. An 11 um switch reaches 0.1055 % there (device alone) against 0.1 %.
      - medium
      - Steering switches widened to 14 um. The project row element_switch_error runs the element bench at 1.71 V and 1.89 V at every corner, and the optimiser's switch constraint is to include ss at 1.89 V, -40 C and res low.
-     - Row element_switch_error in ``signoff/dac.toml`` on the extracted dac_element, 0.0838 % at ss_cold with vdd 1.89 V (``signoff run signoff/dac.toml``). The device sweep is in the switch width study (``python3 doc/switch_sizing/sweep.py``). Not built yet: the optimiser.
+     - Row element_switch_error on the extracted dac_element and row switch_error_ss_1v89 on the extracted feedback_dac, 0.0900 % at ss_cold with vdd 1.89 V (``signoff sim signoff/dac.toml switches --corner ss_cold``). The device sweep is in the switch width study (``python3 doc/switch_sizing/sweep.py``). Not built yet: the optimiser.
    * - 12
      - A settling figure taken as toggling run minus a run with the element held at d = 0 settles to twice the element current after a rising edge and to zero after a falling one, and keeps the other elements' tails.
      - medium

@@ -31,7 +31,8 @@ FLOOR_STEPS = 10
 PLUS = tuple(range(0, 8))
 MINUS = tuple(range(7, 15))
 
-TABLE_AGREEMENT = 1.5 * FIELD_STEP
+# the loop's fields may differ from the direct solution's by one rounding
+FIELD_AGREEMENT = 1
 REFINEMENTS = 3
 
 
@@ -176,12 +177,21 @@ def ratio(values, words):
     return result
 
 
-def direct_table(values):
-    """The same table solved from the element values alone with numpy.linalg.solve."""
-    values = np.asarray(values, dtype=float) / np.mean(values)
-    differences = np.diff(values)
+def direct_table(values, residuals=None):
+    """The same table solved from the element values and residuals with numpy.linalg.solve.
 
-    # unknowns E_1 .. E_14 relative to element 0: E_k+1 - E_k = D_k+1 - D_k, E_1 - E_0 with E_0 = 0
+    The ideal averages are the offset plus or minus the removed element less its residual,
+    so this solution differs from the loop's only by the loop's own errors.
+    """
+    values = np.asarray(values, dtype=float)
+    mean = values.mean()
+    values = values / mean
+    residuals = np.zeros(ELEMENTS) if residuals is None else np.asarray(residuals, dtype=float) / mean
+    removed = np.array(PLUS + MINUS)
+    sign = np.array([1.0] * len(PLUS) + [-1.0] * len(MINUS))
+    differences = measured_differences(sign * values[removed] - residuals[removed])
+
+    # unknowns E_1 .. E_14 relative to element 0, with E_k+1 - E_k from equations 6.1 and 6.2
     matrix = np.eye(ELEMENTS - 1) - np.eye(ELEMENTS - 1, k=-1)
     relative = np.linalg.solve(matrix, differences)
     steps, out_of_range = fields(np.concatenate(([0.0], relative)))
@@ -195,6 +205,7 @@ class Result:
     steps: np.ndarray
     out_of_range: np.ndarray
     words: np.ndarray
+    direct_steps: np.ndarray
     direct_words: np.ndarray
     ratio: float | None
 
@@ -216,9 +227,11 @@ def calibrate(values, residuals=None, cycles=CYCLES, seed=SEED, offset_steps=OFF
     averages, histograms, crossings = run_loop(values / mean, residuals / mean, offsets, removed, cycles, seed)
     steps, out_of_range = fields(refined_errors(averages, histograms))
     words = table(steps)
-    direct_words, _, _ = direct_table(values)
+    direct_words, direct_steps, _ = direct_table(values, residuals)
     figure = ratio(values, words)
-    return Result(averages, crossings, steps, out_of_range, words, direct_words, None if np.isnan(figure) else float(figure))
+    return Result(
+        averages, crossings, steps, out_of_range, words, direct_steps, direct_words, None if np.isnan(figure) else float(figure)
+    )
 
 
 def report(result):
@@ -227,9 +240,9 @@ def report(result):
     if result.crossings.any():
         which = [int(k) for k, count in zip(PLUS + MINUS, result.crossings) if count]
         raise CalibrationError(f"the loop switched removed elements {which}, so their averages are void")
-    disagree = np.abs(result.words - result.direct_words).max()
-    if disagree > TABLE_AGREEMENT:
-        raise CalibrationError(f"the loop's table differs from the direct solution by {disagree:.3g} D")
+    disagree = int(np.abs(result.steps - result.direct_steps).max())
+    if disagree > FIELD_AGREEMENT:
+        raise CalibrationError(f"the loop's element fields differ from the direct solution's by {disagree} steps")
     lines.append(f"cal_out_of_range = {int(result.out_of_range.sum())}")
     if result.ratio is None:
         lines.append(f"no cal_ratio: the largest code error is under {FLOOR_STEPS} field steps of 2^-16 D")

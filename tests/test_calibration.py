@@ -177,8 +177,21 @@ def test_loop_table_agrees_with_direct_solution():
     rng = np.random.default_rng(5)
     values = 469.0 * (1 + 0.0012 * rng.standard_normal(15))
     result = cal.calibrate(values)
-    assert np.abs(result.words - result.direct_words).max() <= cal.TABLE_AGREEMENT
+    assert np.abs(result.steps - result.direct_steps).max() <= cal.FIELD_AGREEMENT
+    assert np.abs(result.words - result.direct_words).max() < 2 * STEP
     assert result.ratio < 0.125
+
+
+def test_fields_apart_from_the_direct_solution_void_the_measurement():
+    rng = np.random.default_rng(5)
+    result = cal.calibrate(469.0 * (1 + 0.0012 * rng.standard_normal(15)))
+    assert cal.report(result)
+    result.direct_steps = result.steps.copy()
+    result.direct_steps[9] += cal.FIELD_AGREEMENT
+    assert cal.report(result)
+    result.direct_steps[9] += 1
+    with pytest.raises(cal.CalibrationError, match="differ from the direct solution"):
+        cal.report(result)
 
 
 def test_ideal_elements_print_no_ratio():

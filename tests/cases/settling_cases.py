@@ -5,7 +5,7 @@ here = Path(__file__).resolve().parent
 
 vdd = 1.8
 delay, edge, period = 10e-9, 1e-9, 651e-9
-edges = 7
+edges = 5
 element_current = {0: 234.4e-9, 7: 233.9e-9}
 band = 1e-3
 

@@ -13,7 +13,7 @@ sielay is a Python library of SKY130 analog layout primitives and of the audio-c
 
 ## Required tools
 
-Magic 8.3, netgen, ngspice 45, KLayout 0.30 and the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed with its reason in `signoff/pending`.
+Magic 8.3, netgen, ngspice 45, KLayout 0.30, OpenVAF and the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed with its reason in `signoff/pending`.
 
 ## Commands
 
