@@ -97,3 +97,30 @@ settling             element current within 0.1 %          50 ns       not measu
 ==================== ===================================== =========== ============ ======================
 
 The calibrated-error figure is 0.052 to 0.057 at the other corners. Its worst sample is set by the currents that the disabled elements still give (up to 0.025 nA, about 5e-5 D, of either sign), which enter the measured differences but not the code levels. A likely cause is the resistance of the shared outp and outn wiring, through which one element's current moves the voltage at which the others meet the bus; that cause has not been checked on its own. With the residuals set to zero the same sample calibrates to 0.0096.
+
+.. image:: feedback_dac/element_deviation.png
+   :alt: histogram of the element deviations over the 40 samples at tt
+
+.. image:: feedback_dac/code_error.png
+   :alt: code error of the sample at tt with the largest one, before and after calibration
+
+``python3 doc/feedback_dac/plots.py`` draws both from the run folders of that run (it needs matplotlib, which CI does not install). The element sigma over the 600 elements at tt is about 0.12 %, as the kit's mismatch coefficient predicts for two 507 um stripes of 0.69 um per resistor.
+
+Settling
+--------
+
+``benches/settling.sp`` drives a behavioural first integrator (82 dB, 33.7 MHz, 200 kOhm input resistors, 4 pF per side) from the extracted block, with elements 0 and 7 toggling at 1.536 MHz. A replay instance for each toggled element has that element disabled and its outp and outn copied from the virtual grounds, so the difference of the two instances' currents is the element's own current. Each output is judged against 0.1 % of its own final value (about 0.234 nA at tt, half of the differential 0.47 nA), on both edges of the second period. The figures below are from ``signoff sim signoff/dac.toml settling`` at each corner on 2026-12-22, with the 16-segment schematic comparison of ``python3 doc/settling/compare.py segments CORNER``.
+
+======== ========== ========================= ===========
+corner   settle_ns  16 segments less 2 pieces carried, ns
+======== ========== ========================= ===========
+tt       37.06      +4.39                     41.45
+tt_cold  36.19      +5.05                     41.24
+tt_hot   37.59      +4.27                     41.86
+ss_cold  35.59      +6.78                     42.37
+ss_hot   39.10      +7.04                     46.14
+ff_cold  35.40      +3.24                     38.64
+ff_hot   35.66      +2.79                     38.45
+======== ========== ========================= ===========
+
+The extraction lumps each stripe's substrate capacitance at its ends, which hides a tail of about 0.2 nA with a time constant near 30 ns, so the two disagree by more than 5 ns at three corners and the larger figure is carried. The figure is set mostly by the inner-node capacitance, which the on-switch charges while the virtual ground settles. One run costs about 17 min of CPU a corner, so the bench is not yet part of ``signoff/dac.toml`` and the row stays on the pending list.

@@ -1,0 +1,195 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+root = Path(__file__).resolve().parents[2]
+build = root / "build" / "settling"
+kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+sys.path.insert(0, str(root / "benches"))
+import settling  # noqa: E402
+
+# name: process, vdd, temp, res, cap
+corners = {
+    "tt": ("tt", 1.8, 27, "typical", "typical"),
+    "tt_cold": ("tt", 1.8, -40, "typical", "typical"),
+    "tt_hot": ("tt", 1.8, 85, "typical", "typical"),
+    "ss_cold": ("ss", 1.71, -40, "low", "high"),
+    "ss_hot": ("ss", 1.71, 85, "high", "high"),
+    "ff_cold": ("ff", 1.89, -40, "high", "low"),
+    "ff_hot": ("ff", 1.89, 85, "low", "low"),
+}
+
+pieces = 16
+segments_limit_ns = 5
+hand_share = 0.2
+
+# bench values
+gain, unity = 10 ** (82 / 20), 33.7e6
+input_resistor, integrating_capacitor = 200e3, 4e-12
+unit_resistor = 3.2e6
+reference = 0.75
+toggled, held_on, held_off = 2, 6, 7
+
+
+def models(process, res, cap):
+    """The kit's section for the process, with the passive corner swapped in as signoff does."""
+    text = (kit / "sky130.lib.spice").read_text()
+    section = re.search(rf"(?ms)^\.lib {process}\s*$(.*?)^\.endl", text)[1]
+    lines = []
+    for line in section.split("\n"):
+        if line.startswith(".include "):
+            line = f".include {kit / line.split()[1]}"
+        if line.startswith(".") and res != "typical":
+            line = line.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+            line = line.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
+        if line.startswith("."):
+            lines.append(line)
+    return lines
+
+
+def deck(corner, cells, maximum_step=None):
+    process, vdd, temp, res, cap = corners[corner]
+    bench = (root / "benches" / "settling.sp").read_text().split("\n")[1:]
+    bench = [line for line in bench if line.strip().lower() != ".end"]
+    if maximum_step:
+        bench = [re.sub(r"^(\.tran \S+ \S+ 0 )\S+$", rf"\g<1>{maximum_step}", line) for line in bench]
+    lines = [f"settling at {corner}", *models(process, res, cap), ".option seed=1", f".temp {temp}", cells, *bench,
+             f".param vdd={vdd}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(name, text):
+    folder = build / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+    (folder / "settling.txt").unlink(missing_ok=True)
+    (folder / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small", log):
+        sys.exit(f"ngspice failed on {folder / 'run.sp'}, see {folder / 'run.log'}")
+    try:
+        figures, _ = settling.judge(settling.read(folder / "settling.txt"))
+    except settling.Unjudged as error:
+        sys.exit(f"{folder}: {error}")
+    return 1e9 * max(max(values) for values in figures.values())
+
+
+# 16-segment resistors
+
+def split(text):
+    """Every resistor stripe of the schematic as 16 kit segments in series."""
+    count = 0
+
+    def replace(match):
+        nonlocal count
+        name, start, end, body, model, length = match.groups()
+        if start == end:
+            return match[0]
+        count += 1
+        nodes = [start, *(f"{name}_s{index}" for index in range(1, pieces)), end]
+        return "\n".join(f"{name}_{index} {nodes[index]} {nodes[index + 1]} {body} {model} l={float(length) / pieces:g}"
+                         for index in range(pieces))
+
+    text = re.sub(r"(?m)^(XR\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__res_xhigh_po_0p69) l=(\S+)$", replace, text)
+    if count != 60:
+        sys.exit(f"split {count} resistor stripes of feedback_dac, where it holds 60")
+    return text
+
+
+def compare_segments(names):
+    schematic = (root / "cells" / "feedback_dac.spice").read_text()
+    rows = []
+    for corner in names:
+        lumped = run(f"{corner}_lumped", deck(corner, schematic))
+        split_up = run(f"{corner}_segments", deck(corner, split(schematic)))
+        rows.append((corner, lumped, split_up))
+
+    print(f"{'corner':10}{'2 pieces, ns':>16}{f'{pieces} pieces, ns':>16}{'difference, ns':>16}")
+    for corner, lumped, split_up in rows:
+        print(f"{corner:10}{lumped:16.2f}{split_up:16.2f}{split_up - lumped:16.2f}")
+    over = [corner for corner, lumped, split_up in rows if abs(split_up - lumped) > segments_limit_ns]
+    if over:
+        print(f"the difference exceeds {segments_limit_ns} ns at {', '.join(over)}, so the larger figure is carried there")
+
+
+# ideal element against the hand figure
+
+def ideal_dac(node_capacitance):
+    element = [
+        ".model above sw vt=0.9 vh=0 ron=1 roff=1e12",
+        ".model below sw vt=-0.9 vh=0 ron=1 roff=1e12",
+        ".subckt ideal_element d en outp outn vrefp vrefm vcm",
+        f"rp vrefp np {unit_resistor:g}",
+        f"rm vrefm nm {unit_resistor:g}",
+        "senp np pon en 0 above",
+        "senm nm mon en 0 above",
+        "sdump_p np vcm 0 en below",
+        "sdump_m nm vcm 0 en below",
+        "sp_high pon outp d 0 above",
+        "sp_low pon outn 0 d below",
+        "sm_high mon outn d 0 above",
+        "sm_low mon outp 0 d below",
+        *([f"cnp np 0 {node_capacitance:g}", f"cnm nm 0 {node_capacitance:g}"] if node_capacitance else []),
+        ".ends ideal_element",
+    ]
+    ports = [f"d_{k}" for k in range(15)] + [f"en_{k}" for k in range(15)] + ["outp", "outn", "vrefp", "vrefm", "vcm", "vdd", "vss"]
+    dac = [f".subckt feedback_dac {' '.join(ports)}"]
+    dac += [f"x{k} d_{k} en_{k} outp outn vrefp vrefm vcm ideal_element" for k in range(15)]
+    return "\n".join(element + dac + [".ends feedback_dac"])
+
+
+def hand(node_capacitance):
+    """Settling time of the toggled element's own current, worked out from the integrator loop.
+
+    Each virtual ground answers a current step with tau = (C + 15 Cn) / (C wt + 1/Rin) and moves by
+    dV = 4 I / (C wt + 1/Rin), for two elements of 2 I each. The element's own current then carries
+    dV (1/R - Cn/tau) exp(-t/tau) and settles at t = tau ln(tail / band). At tt without node capacitance
+    this is 4.695 ns, 1.100 mV, a tail of 0.344 nA against a band of 0.234 nA, and 1.80 ns. With 100 fF
+    on every inner node it is 6.456 ns, a tail of 16.70 nA and 27.54 ns; the charge that the toggled
+    node carries across from the other virtual ground is left out, which makes that figure about 1 % long.
+    """
+    unity_conductance = integrating_capacitor * 2 * math.pi * unity + 1 / input_resistor
+    # every enabled element hangs one inner node on each virtual ground
+    tau = (integrating_capacitor + 15 * node_capacitance) / unity_conductance
+    element = reference / unit_resistor
+    step = toggled * 2 * element / unity_conductance
+    offset = (toggled + held_on - held_off) * element / unity_conductance
+    final = (reference - offset) / unit_resistor
+    amplitude = step * abs(1 / unit_resistor - node_capacitance / tau)
+    band = settling.BAND * final
+    return {"tau_ns": 1e9 * tau, "virtual_ground_step_mv": 1e3 * step, "tail_na": 1e9 * amplitude,
+            "band_na": 1e9 * band, "settle_ns": 1e9 * tau * math.log(amplitude / band)}
+
+
+def compare_hand():
+    failed = []
+    for node_capacitance in (0.0, 100e-15):
+        expected = hand(node_capacitance)
+        simulated = run(f"ideal_{node_capacitance * 1e15:g}f", deck("tt", ideal_dac(node_capacitance), "0.01n"))
+        share = simulated / expected["settle_ns"] - 1
+        print(f"ideal element, inner nodes {node_capacitance * 1e15:g} fF")
+        for name, value in expected.items():
+            print(f"  hand {name} = {value:.4f}")
+        print(f"  simulated settle_ns = {simulated:.4f} ({100 * share:+.1f} %)")
+        if abs(share) > hand_share:
+            failed.append(f"{node_capacitance * 1e15:g} fF: {simulated:.3f} ns against {expected['settle_ns']:.3f} ns by hand")
+    if failed:
+        sys.exit("simulated and hand settling times differ by more than 20 %: " + "; ".join(failed))
+
+
+def main(arguments):
+    if arguments[:1] == ["segments"] and set(arguments[1:]) <= set(corners):
+        compare_segments(arguments[1:] or ["tt"])
+    elif arguments == ["hand"]:
+        compare_hand()
+    else:
+        sys.exit(f"usage: compare.py segments [{' '.join(corners)}] | hand")
+
+
+main(sys.argv[1:])
