@@ -124,3 +124,8 @@ ff_hot   35.66      +2.79                     38.45
 ======== ========== ========================= ===========
 
 The extraction lumps each stripe's substrate capacitance at its ends, which hides a tail of about 0.2 nA with a time constant near 30 ns, so the two disagree by more than 5 ns at three corners and the larger figure is carried. The figure is set mostly by the inner-node capacitance, which the on-switch charges while the virtual ground settles. One run costs about 17 min of CPU a corner, so the bench is not yet part of ``signoff/dac.toml`` and the row stays on the pending list.
+
+CI budget
+---------
+
+``.ci/run`` was run on a clean clone with an empty HOME under ``taskset -c 0,1`` on 2026-12-22. The tests, builds and the primitives configuration took about 9 min, and in the DAC configuration the spec check (280 elements runs, switches, element and model benches) took 1,859 s. The short-resistor fault then runs the 280 elements runs again, and at the rate of the first 27 min it would have needed about 55 min more, so the whole run on 2 cores comes to roughly 95 min against the budget of 60. That run was released onto all eight cores after 65 min so that it could finish. One elements run costs about 10 s of CPU (about 20 s at ff_cold), of which about 3 s load the extracted netlist and the models and 0.2 s go to each of the 31 operating points. The budget is therefore not met, and the per-run cost is the item to cut.
