@@ -5,18 +5,18 @@ import subprocess
 from pathlib import Path
 
 import pytest
-import yaml
 
 from sielay import kit, mim_array, request
 from sielay.drawing import Drawing, LayoutError
 from sielay.request import RequestError, load
+from test_request import DROP, refused
+from test_request import variant as shared_variant
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "mim_array.yaml"
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
 
-DROP = object()
 
 # combined/continuous/parameters_cap_nom.spice: sw_cap_mim_ca and sw_cap_mim_dw, the model that signoff simulates
 MIM_AREA_FF = 2.0
@@ -28,19 +28,7 @@ PLATE_EDGE_FF = 0.07052
 
 
 def variant(tmp_path, changes):
-    data = yaml.safe_load(SPEC.read_text())
-    for key, value in changes.items():
-        *outer, last = key.split(".")
-        target = data
-        for part in outer:
-            target = target[part]
-        if value is DROP:
-            del target[last]
-        else:
-            target[last] = value
-    path = tmp_path / "request.yaml"
-    path.write_text(yaml.safe_dump(data, sort_keys=False))
-    return path
+    return shared_variant(tmp_path, "mim_array", changes)
 
 
 def refused(path, key, text=""):

@@ -7,10 +7,11 @@ import tomllib
 from pathlib import Path
 
 import pytest
-import yaml
 
 from sielay import pnp_tile, request
-from sielay.request import RequestError, load
+from sielay.request import load
+from test_request import DROP, refused
+from test_request import variant as shared_variant
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "specs" / "pnp_tile.yaml"
@@ -21,33 +22,13 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 ZERO_CELSIUS = 273.15
 
-DROP = object()
 RING = [["group", "group", "group"], ["group", "unit", "group"], ["group", "group", "group"]]
 
 
 def variant(tmp_path, changes):
-    data = yaml.safe_load(SPEC.read_text())
-    for key, value in changes.items():
-        *outer, last = key.split(".")
-        target = data
-        for part in outer:
-            target = target[part]
-        if value is DROP:
-            del target[last]
-        else:
-            target[last] = value
-
-    path = tmp_path / "request.yaml"
-    path.write_text(yaml.safe_dump(data, sort_keys=False))
-    return path
+    return shared_variant(tmp_path, "pnp_tile", changes)
 
 
-def refused(path, key):
-    with pytest.raises(RequestError) as caught:
-        load(path)
-    message = str(caught.value)
-    assert f": {key}: " in message
-    return message
 
 
 def printed(path):
