@@ -44,6 +44,13 @@ ven_14 en_14 0 {vdd}
 * the extracted block has about 4,200 equations, on which klu solves an operating point about 8 times faster than sparse
 .option klu
 
+* a disabled element leaves one nand stack node of its switch drivers with no conducting path, which took
+* 21 to 25 newton steps where the other points take 11 to 13; the stack nodes start the search at vss.
+* Nets of the extracted block, as they are named there; where a name is missing ngspice warns and goes on
+.nodeset v(xdut.x1_0)=0 v(xdut.x1_1)=0 v(xdut.x1_2)=0 v(xdut.x1_3)=0 v(xdut.x1_4)=0 v(xdut.x2_0)=0 v(xdut.x2_1)=0 v(xdut.x2_2)=0 v(xdut.x2_3)=0 v(xdut.x2_4)=0
+.nodeset v(xdut.x1_5)=0 v(xdut.x1_6)=0 v(xdut.x1_7)=0 v(xdut.x1_8)=0 v(xdut.x1_9)=0 v(xdut.x2_5)=0 v(xdut.x2_6)=0 v(xdut.x2_7)=0 v(xdut.x2_8)=0 v(xdut.x2_9)=0
+.nodeset v(xdut.x1_10)=0 v(xdut.x1_11)=0 v(xdut.x1_12)=0 v(xdut.x1_13)=0 v(xdut.x1_14)=0 v(xdut.x2_10)=0 v(xdut.x2_11)=0 v(xdut.x2_12)=0 v(xdut.x2_13)=0 v(xdut.x2_14)=0
+
 .control
 set numdgt = 12
 set wr_singlescale

@@ -3,7 +3,7 @@ feedback dac settling of elements 0 and 7 into the first integrator
 .param vdd=1.8
 .param period=651n edge=1n delay=10n
 .param gain=12589.25 unity=33.7meg rpole=1meg
-.param periods=2
+.param periods=1
 
 * supplies and references
 vvdd vdd 0 {vdd}
@@ -52,11 +52,13 @@ cpole pole 0 {gain/(6.283185307*unity*rpole)}
 eoutp yp vcm pole 0 -0.5
 eoutn yn vcm pole 0 0.5
 
-* the held code leaves one element of net current, so the integrator is started at rest rather than at its railed dc point
+* the held code leaves one element of net current, so the integrator is started at rest rather than at its railed dc point;
+* the one period judged starts from that operating point
 .ic v(xp)=0.9 v(xn)=0.9 v(pole)=0
 
 * the own current is the difference of two dac currents, so the tolerances sit far below its 0.23 nA band
-* a 1 ns step limit resolves settle_ns to about 0.2 ns at a quarter of the run time of 0.2 ns steps
+* a 1 ns step limit resolves settle_ns to about 0.2 ns at a quarter of the run time of 0.2 ns steps; at 2 ns and 4 ns
+* the own current's tail moves by up to 60 pA and 140 pA, and settle_ns reads 0.6 ns and 3 ns short
 .options reltol=1e-4 abstol=1e-15 method=gear
 .tran 0.1n {delay+edge/2+periods*period+10n} 0 1n
 

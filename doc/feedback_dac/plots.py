@@ -10,8 +10,11 @@ import numpy as np  # noqa: E402
 
 here = Path(__file__).resolve().parent
 runs = here.parents[1] / "build" / "signoff" / "dac" / "spec" / "elements"
+settling_runs = here.parents[1] / "build" / "signoff" / "dac" / "spec" / "settling"
 sys.path.insert(0, str(here.parents[1]))
+sys.path.insert(0, str(here.parents[1] / "benches"))
 from sielay import calibration  # noqa: E402
+import settling  # noqa: E402
 
 
 def samples(corner):
@@ -54,6 +57,47 @@ def main():
     figure.tight_layout()
     figure.savefig(here / "code_error.png", dpi=100)
     print(f"wrote element_deviation.png and code_error.png from {runs} (worst sample {worst})")
+    settling_plot()
+
+
+def settling_plot():
+    """The own current of the toggled elements around both edges, at the corner with the longest settling."""
+    judged = {}
+    for folder in sorted(settling_runs.glob("*")):
+        path = folder / "settling.txt"
+        if not path.is_file():
+            sys.exit(f"{path} is missing; run signoff run signoff/dac.toml first")
+        waveform = settling.read(path)
+        figures, finals = settling.judge(waveform)
+        judged[folder.name] = (waveform, figures, finals)
+    if len(judged) != 7:
+        sys.exit(f"expected the seven corners under {settling_runs}, found {len(judged)}")
+    corner = max(judged, key=lambda name: max(judged[name][1].values()))
+    waveform, figures, finals = judged[corner]
+    time = np.array(waveform["time"])
+    crossings = settling.edges(waveform["time"], waveform["v(d_0)"])
+    figure, panels = plt.subplots(1, 2, figsize=(9, 3.5), sharey=True)
+    for panel, (edge, direction) in zip(panels, crossings[:2]):
+        window = (time > edge - 5e-9) & (time < edge + 80e-9)
+        for element in settling.ELEMENTS:
+            for output in settling.OUTPUTS:
+                final = finals[element, output, direction]
+                own = np.array(waveform[f"own{element}{output}"])
+                deviation = (own[window] - final) / abs(final) * 100
+                taken = figures[element, output, direction]
+                panel.plot(1e9 * (time[window] - edge), deviation,
+                           label=f"element {element} out{output}, {1e9 * taken:.1f} ns")
+        panel.axhline(100 * settling.BAND, color="k", linestyle="--", linewidth=0.8)
+        panel.axhline(-100 * settling.BAND, color="k", linestyle="--", linewidth=0.8)
+        panel.axvline(50, color="r", linewidth=0.8)
+        panel.set_ylim(-0.5, 0.5)
+        panel.set_xlabel(f"time after the {settling.WORDS[direction]} edge, ns")
+        panel.legend(fontsize=7)
+    panels[0].set_ylabel("own current less its final value, % of it")
+    figure.suptitle(f"{corner}: settle_ns {1e9 * max(figures.values()):.2f}, band 0.1 % dashed, row 50 ns red")
+    figure.tight_layout()
+    figure.savefig(here / "settling.png", dpi=100)
+    print(f"wrote settling.png from {settling_runs / corner}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,124 @@
+"""The settling bench on the extracted feedback_dac, for signoff's command bench.
+
+signoff runs this once a corner with SIGNOFF_HEADER (models, temperature and supply of the corner),
+SIGNOFF_NETLIST (the extracted cells) and SIGNOFF_DIR (the run folder) set. The deck is
+benches/settling.sp; the block is the extracted one with the pieces of each net joined, so that the
+wire resistance drops out and every extracted capacitance stays, as signoff's capacitance-only
+extraction gives it. With the wire resistance in, one corner took 10 to 20 min of CPU for three
+instances of the block, against about one minute joined, and at tt the two read 37.29 ns and
+37.46 ns (doc/feedback_dac.rst, Settling). The figures are printed as benches/settling.py prints them.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import settling  # noqa: E402
+
+DECK = Path(__file__).resolve().parent / "settling.sp"
+# what ngspice prints when a run is void; a failed run may still exit 0
+FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no simulations run")
+
+
+class Failed(Exception):
+    pass
+
+
+def join(text):
+    """The netlist with every NET__PIECE node named NET, its wire resistors left out and each
+    capacitor kept between the joined nets, or left out where both its ends join into one net.
+
+    Returns the netlist and the counts of resistors dropped and capacitors kept."""
+    lines, dropped, kept, devices, open_cells = [], 0, 0, 0, 0
+    for number, line in enumerate(text.split("\n"), start=1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            lines.append(line)
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            open_cells += 1
+            lines.append(line)
+        elif head == ".ends":
+            open_cells -= 1
+            lines.append(line)
+        elif head[0] == "r" and len(words) == 4:
+            dropped += 1
+        elif head[0] == "c" and len(words) == 4:
+            first, second = (word.split("__")[0] for word in words[1:3])
+            if first != second:
+                lines.append(f"{words[0]} {first} {second} {words[3]}")
+                kept += 1
+        elif head[0] == "x":
+            settings = [word for word in words[1:] if "=" in word]
+            others = [word for word in words[1:] if "=" not in word]
+            if len(others) < 2 or others != words[1:len(others) + 1]:
+                raise Failed(f"netlist line {number}: a device needs nets and a model before its parameters: {line[:80]!r}")
+            nets = [word.split("__")[0] for word in others[:-1]]
+            lines.append(" ".join([words[0], *nets, others[-1], *settings]))
+            devices += 1
+        else:
+            raise Failed(f"netlist line {number} is not a comment, cell line, wire resistor, capacitor or device: {line[:80]!r}")
+        if open_cells not in (0, 1):
+            raise Failed(f"netlist line {number}: cells are nested or closed twice")
+    if open_cells != 0:
+        raise Failed("the netlist ends inside a cell")
+    if not devices:
+        raise Failed("the netlist holds no device")
+    return "\n".join(lines), dropped, kept
+
+
+def deck(corner, header, cells):
+    """benches/settling.sp under the corner's header; its own supply line gives way to the header's."""
+    body = DECK.read_text().split("\n")[1:]
+    body = [line for line in body if line.strip().lower() != ".end" and not re.match(r"(?i)^\.param vdd\s*=", line)]
+    return "\n".join([f"settling at {corner}", f'.include "{header}"', f'.include "{cells}"', *body, ".end"]) + "\n"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise Failed(f"{name} is not set; signoff sets it for a command bench")
+    return value
+
+
+def run():
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    for path in (header, netlist):
+        if not path.is_file():
+            raise Failed(f"{path} is missing")
+
+    joined, dropped, kept = join(netlist.read_text())
+    (folder / "joined.spice").write_text(f"* {netlist.name} with each net's pieces joined by benches/settling_run.py:"
+                                         f" {dropped} wire resistors left out, {kept} capacitors kept\n" + joined)
+    (folder / "settling.sp").write_text(deck(corner, header, folder / "joined.spice"))
+    (folder / "settling.txt").unlink(missing_ok=True)
+
+    done = subprocess.run(["ngspice", "-b", "settling.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    if done.returncode != 0 or FAILURES.search(log):
+        found = FAILURES.search(log)
+        raise Failed(f"ngspice failed on {folder / 'settling.sp'} (exit {done.returncode}"
+                     f"{', ' + found[0].strip() if found else ''}); see {folder / 'ngspice.log'}")
+    try:
+        return settling.report(*settling.judge(settling.read(folder / "settling.txt")))
+    except settling.Unjudged as error:
+        raise Failed(str(error)) from None
+
+
+def main():
+    try:
+        lines = run()
+    except Failed as error:
+        sys.exit(f"settling_run.py: {error}")
+    print("\n".join(lines))
+
+
+if __name__ == "__main__":
+    main()
