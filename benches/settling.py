@@ -5,12 +5,13 @@ from pathlib import Path
 
 ELEMENTS = (0, 7)
 OUTPUTS = ("p", "n")
-# the deck runs one period from its operating point: a rising and a falling edge of each element
-# are judged, and the rising edge that ends the period closes the falling edge's final window
-EDGES = 3
+STARTUP_PERIODS = 1
+JUDGED_PERIODS = 1
+EDGES = 2 * (STARTUP_PERIODS + JUDGED_PERIODS) + 1
 WINDOW = 20e-9
 GUARD = 1e-9
 BAND = 1e-3
+PERIODIC_SHARE = 0.1
 LEAST_CURRENT = 100e-9
 WORDS = {"rise": "rising", "fall": "falling"}
 
@@ -122,35 +123,47 @@ def judge(waveform):
         if len(crossings) != EDGES:
             raise Unjudged(f"d_{element} has {len(crossings)} edges where the deck makes {EDGES}, so the waveform is cut short")
 
-        for index in range(EDGES - 1):
+        # the period before the judged ones gives its final values to the periodic-state check
+        first = 2 * STARTUP_PERIODS
+        for index in range(max(first - 2, 0), EDGES - 1):
             edge, direction = crossings[index]
             for output in OUTPUTS:
                 name = f"element {element} out{output}, {WORDS[direction]} edge at {edge * 1e9:.1f} ns"
                 taken, final = settle(time, waveform[f"own{element}{output}"], edge, crossings[index + 1][0])
                 key = (element, output, direction)
-                finals[key] = final
+                finals.setdefault(key, []).append(final)
+                if index < first:
+                    continue
                 if taken is None:
                     raise Unjudged(f"{name}: still outside 0.1 % of its final value {final * 1e9:.3f} nA "
                                    f"in the last {WINDOW * 1e9:.0f} ns before the next edge, so it never settles")
-                figures[key] = taken
+                figures.setdefault(key, []).append(taken)
 
     # element direction and size
-    for (element, output, direction), value in finals.items():
+    for (element, output, direction), values in finals.items():
         sign = 1 if (output == "p") == (direction == "rise") else -1
-        if sign * value < LEAST_CURRENT:
-            raise Unjudged(f"element {element} out{output} settles to {value * 1e9:.3f} nA after its {WORDS[direction]} edge, "
+        if min(sign * value for value in values) < LEAST_CURRENT:
+            raise Unjudged(f"element {element} out{output} settles to {values[-1] * 1e9:.3f} nA after its {WORDS[direction]} edges, "
                            f"where an element steers about {sign * 234:+d} nA; the toggling and disabled dacs do not differ as they should")
+
+    # periodic state
+    for (element, output, direction), values in finals.items():
+        spread = max(values) - min(values)
+        if spread > PERIODIC_SHARE * BAND * min(map(abs, values)):
+            raise Unjudged(f"element {element} out{output}: the final values after its {WORDS[direction]} edges differ by "
+                           f"{spread * 1e12:.1f} pA from one period to the next, more than a tenth of the band, "
+                           "so the circuit has not reached its periodic state")
     return figures, finals
 
 
 def report(figures, finals):
-    lines = [f"settle_ns = {1e9 * max(figures.values()):.3f}"]
+    lines = [f"settle_ns = {1e9 * max(max(values) for values in figures.values()):.3f}"]
     for element in ELEMENTS:
         for direction in ("rise", "fall"):
-            worst = max(figures[element, output, direction] for output in OUTPUTS)
+            worst = max(max(figures[element, output, direction]) for output in OUTPUTS)
             lines.append(f"settle_e{element}_{direction}_ns = {1e9 * worst:.3f}")
     for element in ELEMENTS:
-        own = [abs(value) for key, value in finals.items() if key[0] == element]
+        own = [abs(value) for key, values in finals.items() if key[0] == element for value in values]
         lines.append(f"own_current_e{element}_na = {1e9 * sum(own) / len(own):.3f}")
     return lines
 

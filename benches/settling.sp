@@ -3,7 +3,7 @@ feedback dac settling of elements 0 and 7 into the first integrator
 .param vdd=1.8
 .param period=651n edge=1n delay=10n
 .param gain=12589.25 unity=33.7meg rpole=1meg
-.param periods=1
+.param periods=2
 
 * supplies and references
 vvdd vdd 0 {vdd}
@@ -53,7 +53,7 @@ eoutp yp vcm pole 0 -0.5
 eoutn yn vcm pole 0 0.5
 
 * the held code leaves one element of net current, so the integrator is started at rest rather than at its railed dc point;
-* the one period judged starts from that operating point
+* the first period brings the toggling into its periodic state, and benches/settling.py judges the second
 .ic v(xp)=0.9 v(xn)=0.9 v(pole)=0
 
 * the own current is the difference of two dac currents, so the tolerances sit far below its 0.23 nA band

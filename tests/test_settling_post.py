@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).parents[1]
 SCRIPT = ROOT / "benches" / "settling.py"
 CASES = Path(__file__).parent / "cases"
-NAMES = ("rise_inside", "rise_outside", "fall_inside", "fall_outside", "worst_first", "worst_last", "never")
+NAMES = ("rise_inside", "rise_outside", "fall_inside", "fall_outside", "worst_first", "worst_last", "never", "drift")
 
 # the generator's exponentials cross the band between 1 ns samples, and the chord puts the crossing 12 ps late
 TOLERANCE = 0.05
@@ -109,6 +109,10 @@ def test_never_settles():
     assert "element 7 outp, falling edge" in message
 
 
+def test_not_periodic():
+    refused(CASES / "settling_drift.txt", "has not reached its periodic state")
+
+
 def test_missing_file(tmp_path):
     refused(tmp_path / "settling.txt", "is missing")
 
@@ -131,7 +135,7 @@ def test_truncated_within_a_line(tmp_path):
 def test_truncated_at_a_line(tmp_path):
     lines = (CASES / "settling_rise_inside.txt").read_text().split("\n")
     text = "\n".join(lines[:len(lines) * 3 // 4]) + "\n"
-    refused(cut(tmp_path, "settling.txt", text), "where the deck makes 3")
+    refused(cut(tmp_path, "settling.txt", text), "where the deck makes 5")
 
 
 def test_garbled_line(tmp_path):

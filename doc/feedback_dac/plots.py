@@ -10,7 +10,7 @@ import numpy as np  # noqa: E402
 
 here = Path(__file__).resolve().parent
 runs = here.parents[1] / "build" / "signoff" / "dac" / "spec" / "elements"
-settling_runs = here.parents[1] / "build" / "signoff" / "dac" / "spec" / "settling"
+settling_runs = here.parents[1] / "build" / "signoff" / "dac.sim.settling" / "spec" / "settling"
 sys.path.insert(0, str(here.parents[1]))
 sys.path.insert(0, str(here.parents[1] / "benches"))
 from sielay import calibration  # noqa: E402
@@ -57,7 +57,6 @@ def main():
     figure.tight_layout()
     figure.savefig(here / "code_error.png", dpi=100)
     print(f"wrote element_deviation.png and code_error.png from {runs} (worst sample {worst})")
-    settling_plot()
 
 
 def settling_plot():
@@ -66,25 +65,27 @@ def settling_plot():
     for folder in sorted(settling_runs.glob("*")):
         path = folder / "settling.txt"
         if not path.is_file():
-            sys.exit(f"{path} is missing; run signoff run signoff/dac.toml first")
+            sys.exit(f"{path} is missing; run signoff sim signoff/dac.toml settling first")
         waveform = settling.read(path)
         figures, finals = settling.judge(waveform)
         judged[folder.name] = (waveform, figures, finals)
     if len(judged) != 7:
         sys.exit(f"expected the seven corners under {settling_runs}, found {len(judged)}")
-    corner = max(judged, key=lambda name: max(judged[name][1].values()))
+    corner = max(judged, key=lambda name: max(map(max, judged[name][1].values())))
     waveform, figures, finals = judged[corner]
     time = np.array(waveform["time"])
     crossings = settling.edges(waveform["time"], waveform["v(d_0)"])
+    # the judged period follows the start-up period
+    judged_edges = crossings[2 * settling.STARTUP_PERIODS:2 * settling.STARTUP_PERIODS + 2]
     figure, panels = plt.subplots(1, 2, figsize=(9, 3.5), sharey=True)
-    for panel, (edge, direction) in zip(panels, crossings[:2]):
+    for panel, (edge, direction) in zip(panels, judged_edges):
         window = (time > edge - 5e-9) & (time < edge + 80e-9)
         for element in settling.ELEMENTS:
             for output in settling.OUTPUTS:
-                final = finals[element, output, direction]
+                final = finals[element, output, direction][-1]
                 own = np.array(waveform[f"own{element}{output}"])
                 deviation = (own[window] - final) / abs(final) * 100
-                taken = figures[element, output, direction]
+                taken = figures[element, output, direction][-1]
                 panel.plot(1e9 * (time[window] - edge), deviation,
                            label=f"element {element} out{output}, {1e9 * taken:.1f} ns")
         panel.axhline(100 * settling.BAND, color="k", linestyle="--", linewidth=0.8)
@@ -94,11 +95,17 @@ def settling_plot():
         panel.set_xlabel(f"time after the {settling.WORDS[direction]} edge, ns")
         panel.legend(fontsize=7)
     panels[0].set_ylabel("own current less its final value, % of it")
-    figure.suptitle(f"{corner}: settle_ns {1e9 * max(figures.values()):.2f}, band 0.1 % dashed, row 50 ns red")
+    figure.suptitle(f"{corner}, second period: settle_ns {1e9 * max(map(max, figures.values())):.2f}, "
+                    "band 0.1 % dashed, row 50 ns red")
     figure.tight_layout()
     figure.savefig(here / "settling.png", dpi=100)
     print(f"wrote settling.png from {settling_runs / corner}")
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] not in ([], ["elements"], ["settling"]):
+        sys.exit("usage: plots.py [elements | settling]")
+    if sys.argv[1:] != ["settling"]:
+        main()
+    if sys.argv[1:] != ["elements"]:
+        settling_plot()

@@ -5,8 +5,7 @@ here = Path(__file__).resolve().parent
 
 vdd = 1.8
 delay, edge, period = 10e-9, 1e-9, 651e-9
-# the rising and falling edge that are judged, and the rising edge that ends the period
-edges = 3
+edges = 5
 element_current = {0: 234.4e-9, 7: 233.9e-9}
 band = 1e-3
 
@@ -24,7 +23,7 @@ def grid():
     moments = {0.0}
     for index, start in enumerate(marks):
         stop = marks[index + 1] - edge / 2 if index + 1 < len(marks) else start + 10e-9
-        fine = 60 if index < edges - 1 else 0
+        fine = 60 if 2 <= index < edges - 1 else 0
         steps = [start + step * 1e-9 for step in range(fine + 1)]
         steps += [steps[-1] + step * 25e-9 for step in range(1, 14)]
         moments |= {start - edge / 2, start - 1e-12, start + edge / 2, stop}
@@ -41,32 +40,32 @@ def data(moment):
     return level
 
 
-def final(element, output, index):
+def final(element, output, index, drift):
     """Settled own current after edge index, which is rising for even index."""
     sign = 1 if (output == "p") == (index % 2 == 0) else -1
-    return sign * element_current[element]
+    return sign * element_current[element] * (1 + drift * (index // 2))
 
 
-def current(moment, element, output, shapes):
+def current(moment, element, output, shapes, drift):
     marks = crossings()
     passed = [index for index, mark in enumerate(marks) if mark <= moment]
     if not passed:
-        return final(element, output, 1)
+        return final(element, output, 1, drift)
     index = passed[-1]
-    settled = final(element, output, index)
+    settled = final(element, output, index, drift)
     direction = "rise" if index % 2 == 0 else "fall"
     tau, taken = shapes.get((element, output, direction), usual)
     amplitude = band * abs(settled) * math.exp(taken / tau)
     return settled + amplitude * math.exp(-(moment - marks[index]) / tau)
 
 
-def write(folder, name, shapes=None):
+def write(folder, name, shapes=None, drift=0.0):
     shapes = shapes or {}
     names = ["time", "v(d_0)", "v(d_7)", "own0p", "own0n", "own7p", "own7n"]
     lines = [" " + "  ".join(names)]
     for moment in grid():
         values = [moment, data(moment), data(moment)]
-        values += [current(moment, element, output, shapes) for element in (0, 7) for output in "pn"]
+        values += [current(moment, element, output, shapes, drift) for element in (0, 7) for output in "pn"]
         lines.append(" " + "  ".join(f"{value:.9e}" for value in values))
     (folder / f"settling_{name}.txt").write_text("\n".join(lines) + "\n")
 
@@ -87,6 +86,9 @@ def main(folder=here):
 
     # a tail of 100 ns from half the element current still moves by about 4 band widths in the last 20 ns
     write(folder, "never", {(7, "p", "fall"): (100e-9, 621e-9)})
+
+    # final values that move by 0.03 % a period, three tenths of the band
+    write(folder, "drift", drift=3e-4)
 
 
 if __name__ == "__main__":
