@@ -41,7 +41,7 @@ The table keeps the faults found in the release-1 plan before design work began,
      - Settling read the total output current, which carries the substrate-capacitance tail of every resistor.
      - medium
      - The figure is the toggled element's own current, from a second run with that element disabled and the outputs forced to the first run's voltages, judged against 0.1 % of that element's current. One comparison with resistors split into 16 segments.
-     - ``benches/settling.sp`` on the extracted block at the seven corners by hand, worst 39.1 ns at ss_hot, and the 16-segment comparison in ``doc/settling/compare.py`` (up to 7.0 ns more, so 46.1 ns is carried). Not in CI yet: one run costs about 17 min of CPU a corner (``dac:spec:settling`` in the pending list).
+     - Row settling in ``signoff run signoff/dac.toml`` (``benches/settling.sp`` through ``benches/settling_run.py`` on the extracted block at the seven corners, worst 39.04 ns at ss_hot in the clean-clone CI run of 2026-12-23), and the 16-segment comparison in ``python3 doc/settling/compare.py segments`` (2026-12-23), whose difference is carried: 46.1 ns at ss_hot (table in the Feedback DAC document, Settling). The first edge after a long hold is not covered (same section).
    * - 7
      - The switch was sized on 3.2 MOhm, but ss_cold pairs with res low, 2.72 MOhm.
      - medium
@@ -71,4 +71,4 @@ The table keeps the faults found in the release-1 plan before design work began,
      - A settling figure taken as toggling run minus a run with the element held at d = 0 settles to twice the element current after a rising edge and to zero after a falling one, and keeps the other elements' tails.
      - medium
      - The rule of row 6: the second run disables the element and forces the outputs to the first run's voltages.
-     - ``benches/settling.py`` judges each output's own current from the disabled replay, against 0.1 % of its own final value, on both edges; ``tests/test_settling_post.py`` covers recorded rising and falling edges. Not in CI yet, as row 6.
+     - ``benches/settling.py`` judges each output's own current from the disabled replay against 0.1 % of its own final value, on both edges, in row settling of ``signoff run signoff/dac.toml`` at the seven corners; ``tests/test_settling_post.py`` covers recorded rising and falling edges, and ``tests/test_settling_run.py`` the command that runs the deck.

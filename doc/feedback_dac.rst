@@ -82,21 +82,24 @@ The table is also solved directly from the element values with ``numpy.linalg.so
 Results
 -------
 
-The figures below are from ``signoff run signoff/dac.toml`` on 2026-12-22 with the elements testbench at the seven corners and 40 mismatch samples each (280 runs, every run on the extracted block with wire resistance). That run was stopped while the settling testbench ran, so signoff printed no verdict for it. The figures were read from its run folders, and the five runs whose calibration was void under an earlier, tighter table comparison were posted again with ``benches/elements.py``. The switch figures are from ``signoff sim signoff/dac.toml switches`` at each corner.
+The figures below are from ``signoff run signoff/dac.toml`` in the clean-clone CI run of 2026-12-23 named under CI budget, which ended in SIGNOFF PASS: the elements testbench at the seven corners with 40 mismatch samples each (280 runs, every run on the extracted block with wire resistance), the switch testbench at each corner and the settling testbench at the seven corners.
 
 ==================== ===================================== =========== ============ ======================
 row                  figure                                limit       worst        at
 ==================== ===================================== =========== ============ ======================
 unit_current         mean element step                     445 to 492  468.97 nA    tt
-unit_mismatch        element variance, mean of 40 samples  0.04 %^2    0.0146 %^2   six corners; tt 0.0142
+unit_mismatch        element variance, mean of 40 samples  0.04 %^2    0.0146 %^2   every corner
 switch_error         drop across the conducting switch     0.1 %       0.0778 %     ss_cold
 switch_error_ss_1v89 the same at vdd 1.89 V                0.1 %       0.0900 %     ss_cold
-calibrated_error     corrected over uncorrected code error 0.125       0.1017       ss_cold, sample 13
+calibrated_error     corrected over uncorrected code error 0.125       0.1015       ss_cold, sample 13
+calibrated_error_tt  the same, typical samples only        0.125       0.0566       tt, sample 13
 area                 block area                            40,000 um^2 38,637 um^2
-settling             element current within 0.1 %          50 ns       not measured
+settling             element current within 0.1 %          50 ns       39.04 ns     ss_hot (46.1 ns carried)
 ==================== ===================================== =========== ============ ======================
 
-The calibrated-error figure is 0.052 to 0.057 at the other corners. Its worst sample is set by the currents that the disabled elements still give (up to 0.025 nA, about 5e-5 D, of either sign), which enter the measured differences but not the code levels. A likely cause is the resistance of the shared outp and outn wiring, through which one element's current moves the voltage at which the others meet the bus; that cause has not been checked on its own. With the residuals set to zero the same sample calibrates to 0.0096.
+Row calibrated_error_tt is the project's own: its samples are those of calibrated_error at tt, and it exists so that the short-resistor fault is judged on 40 runs rather than 280. The settling figure is the one measured on the extracted block; the figure carried after the 16-segment comparison is under Settling.
+
+The calibrated-error figure is 0.051 to 0.057 at the other corners. Its worst sample is set by the currents that the disabled elements still give (up to 0.025 nA, about 5e-5 D, of either sign), which enter the measured differences but not the code levels. A likely cause is the resistance of the shared outp and outn wiring, through which one element's current moves the voltage at which the others meet the bus; that cause has not been checked on its own. With the residuals set to zero the same sample calibrates to 0.0096.
 
 .. image:: feedback_dac/element_deviation.png
    :alt: histogram of the element deviations over the 40 samples at tt
@@ -109,23 +112,47 @@ The calibrated-error figure is 0.052 to 0.057 at the other corners. Its worst sa
 Settling
 --------
 
-``benches/settling.sp`` drives a behavioural first integrator (82 dB, 33.7 MHz, 200 kOhm input resistors, 4 pF per side) from the extracted block, with elements 0 and 7 toggling at 1.536 MHz. A replay instance for each toggled element has that element disabled and its outp and outn copied from the virtual grounds, so the difference of the two instances' currents is the element's own current. Each output is judged against 0.1 % of its own final value (about 0.234 nA at tt, half of the differential 0.47 nA), on both edges of the second period. The figures below are from ``signoff sim signoff/dac.toml settling`` at each corner on 2026-12-22, with the 16-segment schematic comparison of ``python3 doc/settling/compare.py segments CORNER``.
+``benches/settling.sp`` drives a behavioural first integrator (82 dB, 33.7 MHz, 200 kOhm input resistors from a 0.9 V common mode, 4 pF per side) from the extracted block, with elements 0 and 7 toggling in phase at 1.536 MHz with 1 ns edges while elements 1 to 6 hold on and 8 to 14 off. A replay instance for each toggled element has that element disabled (en = 0) and its outp and outn driven by voltage-controlled sources that copy the virtual grounds, so the difference of the two instances' currents is the element's own current. The run starts from the operating point with the integrator at rest and lasts two periods; the first brings the toggling into its periodic state, and ``benches/settling.py`` judges the rising and the falling edge of the second. ``settle_ns`` is the time from the 50 % point of the data edge to the last instant at which the own current lies outside 0.1 % of its final value, the mean over the last 20 ns before the next edge. Each output is judged against 0.1 % of its own final value (about 0.234 nA at tt), which is as strict as 0.1 % of the differential 469 nA where the two outputs' tails are opposite and stricter where they are alike. The final values after like edges of the two periods must agree within a tenth of the band, or the run is not in its periodic state and prints no figure.
 
-======== ========== ========================= ===========
-corner   settle_ns  16 segments less 2 pieces carried, ns
-======== ========== ========================= ===========
-tt       37.06      +4.39                     41.45
-tt_cold  36.19      +5.05                     41.24
-tt_hot   37.59      +4.27                     41.86
-ss_cold  35.59      +6.78                     42.37
-ss_hot   39.10      +7.04                     46.14
-ff_cold  35.40      +3.24                     38.64
-ff_hot   35.66      +2.79                     38.45
-======== ========== ========================= ===========
+signoff runs the deck through the command bench ``benches/settling_run.py``. With the wire resistance of the extracted netlist kept, three instances of the block took 10 to 20 min of CPU a corner, and some corners took longer still. The command therefore joins the pieces of every net, which keeps every extracted capacitance and drops the wire resistance, as a capacitance-only extraction gives the block; a corner then takes about 90 s. The wire resistances are below 600 Ohm, against 1.6 MOhm for a resistor and about 1 kOhm for a conducting switch, and the joined block reads between 0.06 ns shorter and 0.16 ns longer than the block with its wire resistance. The row is judged on the joined block.
 
-The extraction lumps each stripe's substrate capacitance at its ends, which hides a tail of about 0.2 nA with a time constant near 30 ns, so the two disagree by more than 5 ns at three corners and the larger figure is carried. The figure is set mostly by the inner-node capacitance, which the on-switch charges while the virtual ground settles. One run costs about 17 min of CPU a corner, so the bench is not yet part of ``signoff/dac.toml`` and the row stays on the pending list.
+The 16-segment comparison of ``python3 doc/settling/compare.py segments CORNER`` runs the schematic twice in the same deck, with each resistor stripe as one kit device (whose model puts the stripe's substrate capacitance at its two ends, as extraction does) and as 16 kit segments in series. Its difference is added to the extracted figure, and the sum is the figure the design must meet.
+
+======== ============ ======== =========================== =========
+corner   wire R kept  joined   16 segments less 2 pieces   carried
+======== ============ ======== =========================== =========
+tt       37.06        37.19    +4.39                       41.58
+tt_cold  36.19        36.35    +5.05                       41.40
+tt_hot   37.59        37.73    +4.27                       42.00
+ss_cold  35.59        35.72    +6.78                       42.50
+ss_hot   39.10        39.04    +7.04                       46.08
+ff_cold  35.40        35.51    +3.24                       38.75
+ff_hot   35.66        35.80    +2.79                       38.59
+======== ============ ======== =========================== =========
+
+All figures are in ns. "wire R kept" is ``signoff sim signoff/dac.toml settling`` of 2026-12-22, with the two-period deck of that day run on the extracted netlist as it stands; "joined" is row settling of the clean-clone CI run named under CI budget; the segment differences are from ``compare.py segments`` on 2026-12-23. The extraction lumps each stripe's substrate capacitance at its ends, which hides a tail of about 0.2 nA with a time constant near 30 ns, so the split stripes settle later; the larger figure is carried at every corner, and the worst, 46.1 ns at ss_hot, meets the 50 ns of the row. The figure is set mostly by the inner-node capacitance, which the on-switch charges while the virtual ground settles.
+
+The first edge after a long hold is not covered, and it is a weak point of the block. Judged on the first period from the operating point, as if the element had held its state for ever, the 16-segment schematic settled up to 13.69 ns later than the 2-piece one (ss_hot; 6.81 ns at ff_cold and 2.82 ns at ff_hot, ``compare.py segments`` with a one-period deck on 2026-12-23). The extracted block read 39.23 ns at ss_hot in the same one-period deck, so the carried figure for that edge is 52.9 ns, over the 50 ns of the row. A run of ``compare.py segments ss_hot`` on a scratch copy with the deck set to four periods (2026-12-23, each edge judged alone with the functions of ``benches/settling.py``) shows that only the first edge is affected: with 16 segments the first rising edge settles in 41.43 ns and edges 2 to 8 in 29.44 to 34.87 ns; with 2 pieces the first takes 27.54 ns and the others 20.08 to 27.79 ns. The second period, which the row judges, is within 0.12 ns of the fourth on every edge and output. On the first edge one output settles early (6.06 ns) and the other late, as a shift of the virtual grounds' common mode would do: the bench's integrator holds only their difference, and their common mode settles through the 200 kOhm input resistors and the 4 pF integrating capacitors, which has not been checked on its own. The row as the specification words it, an element toggling at 1.536 MHz, is the periodic case judged here; a code that holds an element for many periods and then moves it may settle later than the row says, and ``feedback_dac:settling_first_edge`` in ``signoff/pending`` keeps this open.
+
+.. image:: feedback_dac/settling.png
+   :alt: own current of elements 0 and 7 around the rising and the falling edge of the second period at ss_hot, with the 0.1 % band
+
+``python3 doc/feedback_dac/plots.py settling`` draws the own currents around both edges of the judged period at the corner with the longest settling, ss_hot, from the run folders of ``signoff sim signoff/dac.toml settling`` (2026-12-23, the deck of the table).
+
+The hand comparison of ``python3 doc/settling/compare.py hand`` (2026-12-23) replaces the block by ideal elements (3.2 MOhm resistors and ideal switches) in the same bench at 0.01 ns steps. Each virtual ground answers a current step with tau = (C + 15 Cn) / (C wt + 1/Rin), and the own current carries dV (1/R - Cn/tau) exp(-t/tau):
+
+============================ ============ ========= ==========
+inner-node capacitance       by hand, ns  bench, ns difference
+============================ ============ ========= ==========
+0                            1.80         1.80      -0.3 %
+100 fF on every inner node   27.54        27.25     -1.1 %
+============================ ============ ========= ==========
+
+The deck's 1 ns step limit resolves ``settle_ns`` to about 0.2 ns against 0.2 ns steps (tt, 2026-12-22). On a scratch copy at tt with the mismatch of sample 1 and the wire resistance kept (one period, 2026-12-23), 2 ns and 4 ns steps moved the own current's tail by up to 60 pA and 140 pA and read 0.6 ns and 3 ns short, so the limit stays at 1 ns.
 
 CI budget
 ---------
 
-``.ci/run`` was run on a clean clone with an empty HOME under ``taskset -c 0,1`` on 2026-12-22. The tests, builds and the primitives configuration took about 9 min, and in the DAC configuration the spec check (280 elements runs, switches, element and model benches) took 1,859 s. The short-resistor fault then runs the 280 elements runs again, and at the rate of the first 27 min it would have needed about 55 min more, so the whole run on 2 cores comes to roughly 95 min against the budget of 60. That run was released onto all eight cores after 65 min so that it could finish. One elements run costs about 10 s of CPU (about 20 s at ff_cold), of which about 3 s load the extracted netlist and the models and 0.2 s go to each of the 31 operating points. The budget is therefore not met, and the per-run cost is the item to cut.
+``.ci/run`` was run on a clean clone of commit bcd0371 with an empty HOME under ``taskset -c 0,1`` on 2026-12-23. It passed in 2,479 s (41.3 min) against the budget of 60 min, with SIGNOFF PASS for both configurations and a clean work tree after the build. signoff printed 1,907 s for the DAC configuration's spec check (280 elements runs, the switch, element and model benches and the settling testbench at seven corners) and 496 s for its six planted faults, of which the short-resistor fault judges its 40 typical elements runs on row calibrated_error_tt.
+
+The run of 2026-12-22 under the same conditions needed roughly 95 min: its short-resistor fault ran all 280 elements runs again. One elements run costs about 10 s of CPU (about 20 s at ff_cold), of which about 3 s load the extracted netlist and the models and 0.2 s go to each of the 31 operating points, so the 280 runs of the spec check remain the larger part of the budget.
