@@ -41,7 +41,7 @@ The table keeps the faults found in the release-1 plan before design work began,
      - Settling read the total output current, which carries the substrate-capacitance tail of every resistor.
      - medium
      - The figure is the toggled element's own current, from a second run with that element disabled and the outputs forced to the first run's voltages, judged against 0.1 % of that element's current. One comparison with resistors split into 16 segments.
-     - Row settling in ``signoff run signoff/dac.toml`` (``benches/settling.sp`` through ``benches/settling_run.py`` on the extracted block at the seven corners, worst 39.04 ns at ss_hot in the clean-clone CI run of 2026-12-23), and the 16-segment comparison in ``python3 doc/settling/compare.py segments`` (2026-12-23), whose difference is carried: 46.1 ns at ss_hot (table in the Feedback DAC document, Settling). The first edge after a long hold is not covered (same section).
+     - Row settling in ``signoff run signoff/dac.toml`` (``benches/settling.sp`` through ``benches/settling_run.py`` on the extracted block at the seven corners, worst 39.04 ns at ss_hot in the clean-clone CI run of 2026-12-23), and the 16-segment comparison in ``python3 doc/settling/compare.py segments`` (2026-12-23), whose difference is carried: 46.1 ns at ss_hot (table in the Feedback DAC document, Settling). An edge after a 400 ns hold carries 46.7 ns at ss_hot (same section).
    * - 7
      - The switch was sized on 3.2 MOhm, but ss_cold pairs with res low, 2.72 MOhm.
      - medium

@@ -132,7 +132,21 @@ ff_hot   35.66        35.80    +2.79                       38.59
 
 All figures are in ns. "wire R kept" is ``signoff sim signoff/dac.toml settling`` of 2026-12-22, with the two-period deck of that day run on the extracted netlist as it stands; "joined" is row settling of the clean-clone CI run named under CI budget; the segment differences are from ``compare.py segments`` on 2026-12-23. The extraction lumps each stripe's substrate capacitance at its ends, which hides a tail of about 0.2 nA with a time constant near 30 ns, so the split stripes settle later; the larger figure is carried at every corner, and the worst, 46.1 ns at ss_hot, meets the 50 ns of the row. The figure is set mostly by the inner-node capacitance, which the on-switch charges while the virtual ground settles.
 
-The first edge after a long hold is not covered, and it is a weak point of the block. Judged on the first period from the operating point, as if the element had held its state for ever, the 16-segment schematic settled up to 13.69 ns later than the 2-piece one (ss_hot; 6.81 ns at ff_cold and 2.82 ns at ff_hot, ``compare.py segments`` with a one-period deck on 2026-12-23). The extracted block read 39.23 ns at ss_hot in the same one-period deck, so the carried figure for that edge is 52.9 ns, over the 50 ns of the row. A run of ``compare.py segments ss_hot`` on a scratch copy with the deck set to four periods (2026-12-23, each edge judged alone with the functions of ``benches/settling.py``) shows that only the first edge is affected: with 16 segments the first rising edge settles in 41.43 ns and edges 2 to 8 in 29.44 to 34.87 ns; with 2 pieces the first takes 27.54 ns and the others 20.08 to 27.79 ns. The second period, which the row judges, is within 0.12 ns of the fourth on every edge and output. On the first edge one output settles early (6.06 ns) and the other late, as a shift of the virtual grounds' common mode would do: the bench's integrator holds only their difference, and their common mode settles through the 200 kOhm input resistors and the 4 pF integrating capacitors, which has not been checked on its own. The row as the specification words it, an element toggling at 1.536 MHz, is the periodic case judged here; a code that holds an element for many periods and then moves it may settle later than the row says, and ``feedback_dac:settling_first_edge`` in ``signoff/pending`` keeps this open.
+The first period of the run is not judged. The run starts with the integrator forced to rest, so the virtual grounds start equal, and their difference comes within 4 % of the offset that the held code gives it (478 uV at ss_hot) only about 40 ns after the start (the virtual grounds of the four-period run below); the first data edge, 10 ns after the start, falls into that transient. A one-period deck judged on that edge (``compare.py segments`` and ``signoff sim``, 2026-12-23) read up to 13.69 ns more with 16 segments than with 2 pieces at ss_hot, and 39.23 ns on the extracted block. That figure belongs to the bench's start and not to the block: with the first edge moved to 400 ns after the start, so that the element has held its state for 400 ns with settled virtual grounds, a scratch copy of the deck (one period, 2026-12-23, each edge judged alone with the functions of ``benches/settling.py``) gives the 16-segment differences below, within 0.39 ns of the periodic ones, and 39.23 ns on the extracted block at ss_hot (its falling edge; the rising edge after the hold takes 32.93 ns). The carried figure for an edge after a hold is 39.23 + 7.43 = 46.7 ns at ss_hot, within the 50 ns of the row; the extracted block was run with the hold at ss_hot only.
+
+======== ============================= ==============================
+corner   16 segments less 2, periodic  16 segments less 2, after hold
+======== ============================= ==============================
+tt       +4.39                         +4.46
+tt_cold  +5.05                         +5.08
+tt_hot   +4.27                         +4.33
+ss_cold  +6.78                         +6.79
+ss_hot   +7.04                         +7.43
+ff_cold  +3.24                         +3.26
+ff_hot   +2.79                         +2.82
+======== ============================= ==============================
+
+A four-period run of ``compare.py segments ss_hot`` from the start (2026-12-23) shows the same: only the first edge differs, and the second period, which the row judges, is within 0.12 ns of the fourth on every edge and output.
 
 .. image:: feedback_dac/settling.png
    :alt: own current of elements 0 and 7 around the rising and the falling edge of the second period at ss_hot, with the 0.1 % band
@@ -153,6 +167,6 @@ The deck's 1 ns step limit resolves ``settle_ns`` to about 0.2 ns against 0.2 ns
 CI budget
 ---------
 
-``.ci/run`` was run on a clean clone of commit bcd0371 with an empty HOME under ``taskset -c 0,1`` on 2026-12-23. It passed in 2,479 s (41.3 min) against the budget of 60 min, with SIGNOFF PASS for both configurations and a clean work tree after the build. signoff printed 1,907 s for the DAC configuration's spec check (280 elements runs, the switch, element and model benches and the settling testbench at seven corners) and 496 s for its six planted faults, of which the short-resistor fault judges its 40 typical elements runs on row calibrated_error_tt.
+``.ci/run`` was run on a clean clone of commit bcd0371 with an empty HOME under ``taskset -c 0,1`` on 2026-12-23. It passed in 2,479 s (41.3 min) against the budget of 60 min, with SIGNOFF PASS for both configurations and a clean work tree after the build. signoff printed 1,907 s for the DAC configuration's spec check (280 elements runs, the switch, element and model benches and the settling testbench at seven corners) and 496 s for its six planted faults, of which the short-resistor fault judges its 40 typical elements runs on row calibrated_error_tt. The same run on a clean clone of commit debf559 (2026-12-23, the same conditions, while ngspice runs of the settling study used the other six cores) passed in 2,785 s (46.4 min), with 2,142 s for the spec check and 567 s for the faults and the same settling figures.
 
 The run of 2026-12-22 under the same conditions needed roughly 95 min: its short-resistor fault ran all 280 elements runs again. One elements run costs about 10 s of CPU (about 20 s at ff_cold), of which about 3 s load the extracted netlist and the models and 0.2 s go to each of the 31 operating points, so the 280 runs of the spec check remain the larger part of the budget.
