@@ -167,6 +167,6 @@ The deck's 1 ns step limit resolves ``settle_ns`` to about 0.2 ns against 0.2 ns
 CI budget
 ---------
 
-``.ci/run`` was run on a clean clone of commit bcd0371 with an empty HOME under ``taskset -c 0,1`` on 2026-12-23. It passed in 2,479 s (41.3 min) against the budget of 60 min, with SIGNOFF PASS for both configurations and a clean work tree after the build. signoff printed 1,907 s for the DAC configuration's spec check (280 elements runs, the switch, element and model benches and the settling testbench at seven corners) and 496 s for its six planted faults, of which the short-resistor fault judges its 40 typical elements runs on row calibrated_error_tt. The same run on a clean clone of commit debf559 (2026-12-23, the same conditions, while ngspice runs of the settling study used the other six cores) passed in 2,785 s (46.4 min), with 2,142 s for the spec check and 567 s for the faults and the same settling figures.
+``.ci/run`` was run on a clean clone of commit bcd0371 with an empty HOME under ``taskset -c 0,1`` on 2026-12-23. It passed in 2,479 s (41.3 min) against the budget of 60 min, with SIGNOFF PASS for both configurations and a clean work tree after the build. signoff printed 1,907 s for the DAC configuration's spec check (280 elements runs, the switch, element and model benches and the settling testbench at seven corners) and 496 s for its six planted faults, of which the short-resistor fault judges its 40 typical elements runs on row calibrated_error_tt. The same run on a clean clone of commit debf559 (2026-12-23, the same conditions, while ngspice runs of the settling study used the other six cores) passed in 2,785 s (46.4 min), with 2,142 s for the spec check and 567 s for the faults and the same settling figures. A third, on a clean clone of commit f4c0c5e with nothing else running, passed in 2,997 s (50.0 min): 2,414 s for the spec check, of which the 280 elements runs took about 34 min and the settling testbench 5.6 min (from the run folders' times), and 495 s for the faults. The same work has thus taken 41 to 50 min on 2 cores of this machine, and the margin to the budget is 10 min in the slowest run.
 
 The run of 2026-12-22 under the same conditions needed roughly 95 min: its short-resistor fault ran all 280 elements runs again. One elements run costs about 10 s of CPU (about 20 s at ff_cold), of which about 3 s load the extracted netlist and the models and 0.2 s go to each of the 31 operating points, so the 280 runs of the spec check remain the larger part of the budget.
