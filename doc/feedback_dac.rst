@@ -97,7 +97,7 @@ area                 block area                            40,000 um^2 38,637 um
 settling             element current within 0.1 %          50 ns       39.04 ns     ss_hot (46.1 ns carried)
 ==================== ===================================== =========== ============ ======================
 
-Row calibrated_error_tt is the project's own: its samples are those of calibrated_error at tt, and it exists so that the short-resistor fault is judged on 40 runs rather than 280. The settling figure is the one measured on the extracted block; the figure carried after the 16-segment comparison is under Settling.
+Row calibrated_error_tt is the project's own: its samples are those of calibrated_error at tt, and it exists so that the short-resistor fault is judged on 40 runs rather than 280. The settling figure is the one measured on the extracted block with each net's pieces joined; the figure carried after the 16-segment comparison is under Settling.
 
 The calibrated-error figure is 0.051 to 0.057 at the other corners. Its worst sample is set by the currents that the disabled elements still give (up to 0.025 nA, about 5e-5 D, of either sign), which enter the measured differences but not the code levels. A likely cause is the resistance of the shared outp and outn wiring, through which one element's current moves the voltage at which the others meet the bus; that cause has not been checked on its own. With the residuals set to zero the same sample calibrates to 0.0096.
 
@@ -130,7 +130,7 @@ ff_cold  35.40        35.51    +3.24                       38.75
 ff_hot   35.66        35.80    +2.79                       38.59
 ======== ============ ======== =========================== =========
 
-All figures are in ns. "wire R kept" is ``signoff sim signoff/dac.toml settling`` of 2026-12-22, with the two-period deck of that day run on the extracted netlist as it stands; "joined" is row settling of the clean-clone CI run named under CI budget; the segment differences are from ``compare.py segments`` on 2026-12-23. The extraction lumps each stripe's substrate capacitance at its ends, which hides a tail of about 0.2 nA with a time constant near 30 ns, so the split stripes settle later; the larger figure is carried at every corner, and the worst, 46.1 ns at ss_hot, meets the 50 ns of the row. The figure is set mostly by the inner-node capacitance, which the on-switch charges while the virtual ground settles.
+All figures are in ns. "wire R kept" is ``signoff sim signoff/dac.toml settling`` of 2026-12-22, with the two-period deck of that day run on the extracted netlist as it stands; "joined" is row settling of the clean-clone CI run named under CI budget; the segment differences are from ``compare.py segments`` on 2026-12-23. The extraction lumps each stripe's substrate capacitance at its ends, which hides a tail of about 0.2 nA with a time constant near 30 ns, so the split stripes settle later; the sum is carried at every corner, and the worst, 46.1 ns at ss_hot, meets the 50 ns of the row. The figure is set mostly by the inner-node capacitance, which the on-switch charges while the virtual ground settles.
 
 The first period of the run is not judged. The run starts with the integrator forced to rest, so the virtual grounds start equal, and their difference comes within 4 % of the offset that the held code gives it (478 uV at ss_hot) only about 40 ns after the start (the virtual grounds of the four-period run below); the first data edge, 10 ns after the start, falls into that transient. A one-period deck judged on that edge (``compare.py segments`` and ``signoff sim``, 2026-12-23) read up to 13.69 ns more with 16 segments than with 2 pieces at ss_hot, and 39.23 ns on the extracted block. That figure belongs to the bench's start and not to the block: with the first edge moved to 400 ns after the start, so that the element has held its state for 400 ns with settled virtual grounds, a scratch copy of the deck (one period, 2026-12-23, each edge judged alone with the functions of ``benches/settling.py``) gives the 16-segment differences below, within 0.39 ns of the periodic ones, and 39.23 ns on the extracted block at ss_hot (its falling edge; the rising edge after the hold takes 32.93 ns). The carried figure for an edge after a hold is 39.23 + 7.43 = 46.7 ns at ss_hot, within the 50 ns of the row; the extracted block was run with the hold at ss_hot only.
 
@@ -167,6 +167,6 @@ The deck's 1 ns step limit resolves ``settle_ns`` to about 0.2 ns against 0.2 ns
 CI budget
 ---------
 
-``.ci/run`` was run on a clean clone of commit bcd0371 with an empty HOME under ``taskset -c 0,1`` on 2026-12-23. It passed in 2,479 s (41.3 min) against the budget of 60 min, with SIGNOFF PASS for both configurations and a clean work tree after the build. signoff printed 1,907 s for the DAC configuration's spec check (280 elements runs, the switch, element and model benches and the settling testbench at seven corners) and 496 s for its six planted faults, of which the short-resistor fault judges its 40 typical elements runs on row calibrated_error_tt. The same run on a clean clone of commit debf559 (2026-12-23, the same conditions, while ngspice runs of the settling study used the other six cores) passed in 2,785 s (46.4 min), with 2,142 s for the spec check and 567 s for the faults and the same settling figures. A third, on a clean clone of commit f4c0c5e with nothing else running, passed in 2,997 s (50.0 min): 2,414 s for the spec check, of which the 280 elements runs took about 34 min and the settling testbench 5.6 min (from the run folders' times), and 495 s for the faults. The same work has thus taken 41 to 50 min on 2 cores of this machine, and the margin to the budget is 10 min in the slowest run.
+``.ci/run`` was run on a clean clone of commit bcd0371 with an empty HOME under ``taskset -c 0,1`` on 2026-12-23. It passed in 2,479 s (41.3 min) against the budget of 60 min, with SIGNOFF PASS for both configurations and a clean work tree after the build. signoff printed 1,907 s for the DAC configuration's spec check (280 elements runs, the switch, element and model benches and the settling testbench at seven corners) and 496 s for its six planted faults, of which the short-resistor fault judges its 40 typical elements runs on row calibrated_error_tt. The same run on a clean clone of commit debf559 (2026-12-23, the same conditions, while ngspice runs of the settling study used the other six cores) passed in 2,785 s (46.4 min), with 2,142 s for the spec check and 567 s for the faults and the same settling figures. A third, on a clean clone of commit f4c0c5e with nothing else running, passed in 2,997 s (50.0 min): 2,414 s for the spec check, of which the 280 elements runs took about 34 min and the settling testbench 5.6 min (from the run folders' times), and 495 s for the faults. A fourth, on a clean clone of commit 13974cd with nothing else running, passed in 2,663 s (44.4 min), with 2,037 s for the spec check and 553 s for the faults. The same work has thus taken 41 to 50 min on 2 cores of this machine, and the margin to the budget is 10 min in the slowest run.
 
 The run of 2026-12-22 under the same conditions needed roughly 95 min: its short-resistor fault ran all 280 elements runs again. One elements run costs about 10 s of CPU (about 20 s at ff_cold), of which about 3 s load the extracted netlist and the models and 0.2 s go to each of the 31 operating points, so the 280 runs of the spec check remain the larger part of the budget.
