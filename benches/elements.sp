@@ -9,108 +9,77 @@ vvcm vcm 0 0.9
 voutp outp 0 0.9
 voutn outn 0 0.9
 
-vd_0 d_0 0 0
-vd_1 d_1 0 0
-vd_2 d_2 0 0
-vd_3 d_3 0 0
-vd_4 d_4 0 0
-vd_5 d_5 0 0
-vd_6 d_6 0 0
-vd_7 d_7 0 0
-vd_8 d_8 0 0
-vd_9 d_9 0 0
-vd_10 d_10 0 0
-vd_11 d_11 0 0
-vd_12 d_12 0 0
-vd_13 d_13 0 0
-vd_14 d_14 0 0
+* one dc sweep walks the 31 points, so that each point's newton search starts from the solution of
+* the point before: points 0 to 15 are the thermometer codes with every element enabled, and point
+* 16 + k removes element k at its removal code. Elements 0 to 7 are removed at code 12 and 8 to 14 at
+* code 3, inside the code ranges of the two calibration offsets
+vpoint point 0 0
+* without a conductance at the node, klu fails to factor the sweep's first newton matrix
+rpoint point 0 1k
+.func code(p) { p < 15.5 ? p : (p < 23.5 ? 12 : 3) }
+.func on(p, k) { code(p) > k + 0.5 ? 1 : 0 }
+.func kept(p, k) { abs(p - 16 - k) < 0.5 ? 0 : 1 }
 
-ven_0 en_0 0 {vdd}
-ven_1 en_1 0 {vdd}
-ven_2 en_2 0 {vdd}
-ven_3 en_3 0 {vdd}
-ven_4 en_4 0 {vdd}
-ven_5 en_5 0 {vdd}
-ven_6 en_6 0 {vdd}
-ven_7 en_7 0 {vdd}
-ven_8 en_8 0 {vdd}
-ven_9 en_9 0 {vdd}
-ven_10 en_10 0 {vdd}
-ven_11 en_11 0 {vdd}
-ven_12 en_12 0 {vdd}
-ven_13 en_13 0 {vdd}
-ven_14 en_14 0 {vdd}
+bd_0 d_0 0 v = {vdd} * on(v(point), 0)
+bd_1 d_1 0 v = {vdd} * on(v(point), 1)
+bd_2 d_2 0 v = {vdd} * on(v(point), 2)
+bd_3 d_3 0 v = {vdd} * on(v(point), 3)
+bd_4 d_4 0 v = {vdd} * on(v(point), 4)
+bd_5 d_5 0 v = {vdd} * on(v(point), 5)
+bd_6 d_6 0 v = {vdd} * on(v(point), 6)
+bd_7 d_7 0 v = {vdd} * on(v(point), 7)
+bd_8 d_8 0 v = {vdd} * on(v(point), 8)
+bd_9 d_9 0 v = {vdd} * on(v(point), 9)
+bd_10 d_10 0 v = {vdd} * on(v(point), 10)
+bd_11 d_11 0 v = {vdd} * on(v(point), 11)
+bd_12 d_12 0 v = {vdd} * on(v(point), 12)
+bd_13 d_13 0 v = {vdd} * on(v(point), 13)
+bd_14 d_14 0 v = {vdd} * on(v(point), 14)
+
+ben_0 en_0 0 v = {vdd} * kept(v(point), 0)
+ben_1 en_1 0 v = {vdd} * kept(v(point), 1)
+ben_2 en_2 0 v = {vdd} * kept(v(point), 2)
+ben_3 en_3 0 v = {vdd} * kept(v(point), 3)
+ben_4 en_4 0 v = {vdd} * kept(v(point), 4)
+ben_5 en_5 0 v = {vdd} * kept(v(point), 5)
+ben_6 en_6 0 v = {vdd} * kept(v(point), 6)
+ben_7 en_7 0 v = {vdd} * kept(v(point), 7)
+ben_8 en_8 0 v = {vdd} * kept(v(point), 8)
+ben_9 en_9 0 v = {vdd} * kept(v(point), 9)
+ben_10 en_10 0 v = {vdd} * kept(v(point), 10)
+ben_11 en_11 0 v = {vdd} * kept(v(point), 11)
+ben_12 en_12 0 v = {vdd} * kept(v(point), 12)
+ben_13 en_13 0 v = {vdd} * kept(v(point), 13)
+ben_14 en_14 0 v = {vdd} * kept(v(point), 14)
 
 * the extracted block has about 4,200 equations, on which klu solves an operating point about 8 times faster than sparse
 .option klu
 
-* a disabled element leaves one nand stack node of its switch drivers with no conducting path, which took
-* 21 to 25 newton steps where the other points take 11 to 13; the stack nodes start the search at vss.
-* Nets of the extracted block, as they are named there; where a name is missing ngspice warns and goes on
-.nodeset v(xdut.x1_0)=0 v(xdut.x1_1)=0 v(xdut.x1_2)=0 v(xdut.x1_3)=0 v(xdut.x1_4)=0 v(xdut.x2_0)=0 v(xdut.x2_1)=0 v(xdut.x2_2)=0 v(xdut.x2_3)=0 v(xdut.x2_4)=0
-.nodeset v(xdut.x1_5)=0 v(xdut.x1_6)=0 v(xdut.x1_7)=0 v(xdut.x1_8)=0 v(xdut.x1_9)=0 v(xdut.x2_5)=0 v(xdut.x2_6)=0 v(xdut.x2_7)=0 v(xdut.x2_8)=0 v(xdut.x2_9)=0
-.nodeset v(xdut.x1_10)=0 v(xdut.x1_11)=0 v(xdut.x1_12)=0 v(xdut.x1_13)=0 v(xdut.x1_14)=0 v(xdut.x2_10)=0 v(xdut.x2_11)=0 v(xdut.x2_12)=0 v(xdut.x2_13)=0 v(xdut.x2_14)=0
-
 .control
 set numdgt = 12
 set wr_singlescale
-set appendwrite
 let supply = @vvdd[dc]
 set supply = "$&supply"
 
-* cold at the top supply, newton never converges from the zero start on the kit's nfet_01v8 with its gate at vdd,
-* and every point falls back to gmin stepping after 100 iterations; noopiter goes there at once and halves the run
+* cold at the top supply, newton does not converge from the zero start on the kit's nfet_01v8 with its
+* gate at vdd, nor from the point before; each point then falls back to gmin stepping, and noopiter
+* sends the fallback there at once instead of after another 100 iterations
 if $temp < 0
   if $supply > 1.85
     option noopiter
   end
 end
 
+dc vpoint 0 30 1
+
+* the code and the removed element are read back from the data and enable inputs as applied
+let code = floor((v(d_0) + v(d_1) + v(d_2) + v(d_3) + v(d_4) + v(d_5) + v(d_6) + v(d_7) + v(d_8) + v(d_9) + v(d_10) + v(d_11) + v(d_12) + v(d_13) + v(d_14)) / supply + 0.5)
+let disabled = floor(1 * (1 - v(en_0) / supply) + 2 * (1 - v(en_1) / supply) + 3 * (1 - v(en_2) / supply) + 4 * (1 - v(en_3) / supply) + 5 * (1 - v(en_4) / supply) + 6 * (1 - v(en_5) / supply) + 7 * (1 - v(en_6) / supply) + 8 * (1 - v(en_7) / supply) + 9 * (1 - v(en_8) / supply) + 10 * (1 - v(en_9) / supply) + 11 * (1 - v(en_10) / supply) + 12 * (1 - v(en_11) / supply) + 13 * (1 - v(en_12) / supply) + 14 * (1 - v(en_13) / supply) + 15 * (1 - v(en_14) / supply) + 0.5) - 1
+let i_outp = i(voutp)
+let i_outn = i(voutn)
+setscale code
 echo "code disabled i_outp i_outn" > elements.dat
-
-* thermometer codes, every element enabled
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-    if $k < $code
-      alter vd_$k dc = $supply
-    else
-      alter vd_$k dc = 0
-    end
-  end
-  op
-  let point = $code
-  let disabled = -1
-  let i_outp = i(voutp)
-  let i_outn = i(voutn)
-  setscale point
-  wrdata elements.dat disabled i_outp i_outn
-  destroy all
-end
-
-* elements 0 to 7 are removed at code 12 and 8 to 14 at code 3, inside the code ranges of the two calibration offsets
-foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  if $k < 8
-    set code = 12
-  else
-    set code = 3
-  end
-  foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-    if $j < $code
-      alter vd_$j dc = $supply
-    else
-      alter vd_$j dc = 0
-    end
-  end
-  alter ven_$k dc = 0
-  op
-  let point = $code
-  let disabled = $k
-  let i_outp = i(voutp)
-  let i_outn = i(voutn)
-  setscale point
-  wrdata elements.dat disabled i_outp i_outn
-  destroy all
-  alter ven_$k dc = $supply
-end
+set appendwrite
+wrdata elements.dat disabled i_outp i_outn
 .endc
 .end

@@ -78,7 +78,8 @@ def test_removal_codes_match_the_deck():
     spec.loader.exec_module(script)
     deck = DECK.read_text()
 
-    assert "if $k < 8\n    set code = 12\n  else\n    set code = 3\n" in deck
+    # point 16 + k of the sweep removes element k, at code 12 for elements 0 to 7 and at code 3 for 8 to 14
+    assert ".func code(p) { p < 15.5 ? p : (p < 23.5 ? 12 : 3) }" in deck
     assert script.REMOVAL_CODE == {k: 12 if k < 8 else 3 for k in range(15)}
 
     # +4 code steps keep the codes at 9 and above, -4 at 6 and below
