@@ -54,6 +54,11 @@ ben_14 en_14 0 v = {vdd} * kept(v(point), 14)
 
 * the extracted block has about 4,200 equations, on which klu solves an operating point about 8 times faster than sparse
 .option klu
+* a disabled element leaves a residual of some 0.01 nA that the calibration model uses, and a newton
+* search that starts from the point before stops at default tolerances up to 1.2 pA from the solution,
+* which moved cal_ratio of one sample from 0.1015 to 0.0909; at these tolerances the sweep and separate
+* operating points agree within 0.01 pA
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 .control
 set numdgt = 12
