@@ -128,7 +128,7 @@ Settling
 
 ``benches/settling.sp`` drives a behavioural first integrator (82 dB, 33.7 MHz, 200 kOhm input resistors from a 0.9 V common mode, 4 pF per side) from the extracted block, with elements 0 and 7 toggling in phase at 1.536 MHz with 1 ns edges while elements 1 to 6 hold on and 8 to 14 off. A replay instance for each toggled element has that element disabled (en = 0) and its outp and outn driven by voltage-controlled sources that copy the virtual grounds, so the difference of the two instances' currents is the element's own current. The run starts from the operating point with the integrator at rest and lasts two periods; the first brings the toggling into its periodic state, and ``benches/settling.py`` judges the rising and the falling edge of the second. ``settle_ns`` is the time from the 50 % point of the data edge to the last instant at which the own current lies outside 0.1 % of its final value, the mean over the last 20 ns before the next edge. Each output is judged against 0.1 % of its own final value (about 0.234 nA at tt), which is as strict as 0.1 % of the differential 469 nA where the two outputs' tails are opposite and stricter where they are alike. The final values after like edges of the two periods must agree within a tenth of the band, or the run is not in its periodic state and prints no figure.
 
-signoff runs the deck through the command bench ``benches/settling_run.py``. With the wire resistance of the extracted netlist kept, three instances of the block took 10 to 20 min of CPU a corner, and some corners took longer still. The command therefore joins the pieces of every net, which keeps every extracted capacitance and drops the wire resistance, as a capacitance-only extraction gives the block; a corner then takes about 90 s. Single wire resistors of the extraction reach 42 MOhm on outn and 384 kOhm on the gate nets, as branches of Magic's resistance network, but reduced to the resistance from a pin to each device terminal (a scratch calculation with numpy on the extraction of 2026-12-23) a net measures at most 231 Ohm on outp and outn, 37 Ohm on vrefp and vrefm, 146 Ohm on vcm, 338 Ohm on vss and 716 Ohm on vdd, against 1.6 MOhm for a resistor and about 1 kOhm for a conducting switch. The joined block reads between 0.06 ns shorter and 0.16 ns longer than the block with its wire resistance, and a run of today's deck with the wire resistance kept at ss_hot (a scratch folder with signoff's header and cells of that corner, 2026-12-23, 926 s of CPU) read 38.98 ns, 0.06 ns under the joined block's 39.04 ns. The row is judged on the joined block. ngspice's KLU solver, which would make the run with wire resistance cheaper, failed it (ss_hot, 2026-12-23): the operating point needed source stepping and the transient stopped at its first time point with a time step too small at a gate net, and with a 1 kOhm load on each copied output it stopped 0.1 ps after the start, at a replay branch. The deck keeps the default solver.
+signoff runs the deck through the command bench ``benches/settling_run.py``. With the wire resistance of the extracted netlist kept, three instances of the block took 10 to 20 min of CPU a corner, and some corners took longer still. The command therefore joins the pieces of every net, which keeps every extracted capacitance and drops the wire resistance, as a capacitance-only extraction gives the block; a corner then takes about 90 s. Single wire resistors of the extraction reach 42 MOhm on outn and 384 kOhm on the gate nets, as branches of Magic's resistance network, but reduced to the resistance from a pin to each device terminal (a scratch calculation with numpy on the extraction of 2026-12-23) a net measures at most 231 Ohm on outp and outn, 37 Ohm on vrefp and vrefm, 146 Ohm on vcm, 338 Ohm on vss and 716 Ohm on vdd, against 1.6 MOhm for a resistor and about 1 kOhm for a conducting switch. The joined block reads between 0.06 ns shorter and 0.16 ns longer than the block with its wire resistance, and a run of the deck of commit 5710793 with the wire resistance kept at ss_hot (a scratch folder with signoff's header and cells of that corner, 2026-12-23, 926 s of CPU) read 38.98 ns, 0.06 ns under the joined block's 39.04 ns. The row is judged on the joined block. ngspice's KLU solver, which would make the run with wire resistance cheaper, failed it (ss_hot, 2026-12-23): the operating point needed source stepping and the transient stopped at its first time point with a time step too small at a gate net, and with a 1 kOhm load on each copied output it stopped 0.1 ps after the start, at a replay branch. The deck keeps the default solver.
 
 The 16-segment comparison of ``python3 doc/settling/compare.py segments CORNER`` runs the schematic twice in the same deck, with each resistor stripe as one kit device (whose model puts the stripe's substrate capacitance at its two ends, as extraction does) and as 16 kit segments in series. Its difference is added to the extracted figure, and the sum is the figure the design must meet.
 
@@ -144,7 +144,7 @@ ff_cold  35.40        35.51    +3.24                       38.75
 ff_hot   35.66        35.80    +2.79                       38.59
 ======== ============ ======== =========================== =========
 
-All figures are in ns. "wire R kept" is ``signoff sim signoff/dac.toml settling`` of 2026-12-22, with the two-period deck of that day run on the extracted netlist as it stands; "joined" is row settling of the clean-clone CI run of commit b363866 (under CI budget), which equals that of the runs before it; the segment differences are from ``compare.py segments`` on 2026-12-23. The extraction lumps each stripe's substrate capacitance at its ends, which hides a tail of about 0.2 nA with a time constant near 30 ns, so the split stripes settle later; the sum is carried at every corner, and the worst, 46.1 ns at ss_hot, meets the 50 ns of the row. The figure is set mostly by the inner-node capacitance, which the on-switch charges while the virtual ground settles.
+All figures are in ns. "wire R kept" is ``signoff sim signoff/dac.toml settling`` of 2026-12-22, with the two-period deck of that day run on the extracted netlist as it stands; "joined" is row settling of the clean-clone CI run of commit b363866 (under CI budget), which equals the column as it stood from an earlier run; the segment differences are from ``compare.py segments`` on 2026-12-23. The extraction lumps each stripe's substrate capacitance at its ends, which hides a tail of about 0.2 nA with a time constant near 30 ns, so the split stripes settle later; the sum is carried at every corner, and the worst, 46.1 ns at ss_hot, meets the 50 ns of the row. The figure is set mostly by the inner-node capacitance, which the on-switch charges while the virtual ground settles.
 
 The first period of the run is not judged. The run starts with the integrator forced to rest, so the virtual grounds start equal, and their difference comes within 4 % of the offset that the held code gives it (478 uV at ss_hot) only about 40 ns after the start (the virtual grounds of the four-period run below); the first data edge, 10 ns after the start, falls into that transient. A one-period deck judged on that edge (``compare.py segments`` and ``signoff sim``, 2026-12-23) read up to 13.69 ns more with 16 segments than with 2 pieces at ss_hot, and 39.23 ns on the extracted block. That figure belongs to the bench's start and not to the block: with the first edge moved to 400 ns after the start, so that the element has held its state for 400 ns with settled virtual grounds, a scratch copy of the deck (one period, 2026-12-23, each edge judged alone with the functions of ``benches/settling.py``) gives the 16-segment differences below, within 0.39 ns of the periodic ones, and 39.23 ns on the extracted block at ss_hot (its falling edge; the rising edge after the hold takes 32.93 ns). The carried figure for an edge after a hold is 39.23 + 7.43 = 46.7 ns at ss_hot, within the 50 ns of the row; the extracted block was run with the hold at ss_hot only.
 
@@ -181,7 +181,7 @@ The deck's 1 ns step limit resolves ``settle_ns`` to about 0.2 ns against 0.2 ns
 CI budget
 ---------
 
-``.ci/run`` was run on a clean clone of commit b363866 with an empty HOME under ``taskset -c 0,1`` on 2026-12-23, while scratch ngspice runs used some of the other six cores. It passed in 1,948 s (32.5 min) against the budget of 60 min, with SIGNOFF PASS for both configurations and a clean work tree after the build. signoff printed 1,536 s for the DAC configuration's spec check (280 elements runs, the switch, element and model benches and the settling testbench at seven corners) and 338 s for its six planted faults, of which the short-resistor fault judges its 40 typical elements runs on row calibrated_error_tt. Its figures are those of Results, and they equal those of the five runs before it to the digits shown there.
+``.ci/run`` was run on a clean clone of commit b363866 with an empty HOME under ``taskset -c 0,1`` on 2026-12-23, while scratch ngspice runs used some of the other six cores. It passed in 1,948 s (32.5 min) against the budget of 60 min, with SIGNOFF PASS for both configurations and a clean work tree after the build. signoff printed 1,536 s for the DAC configuration's spec check (280 elements runs, the switch, element and model benches and the settling testbench at seven corners) and 338 s for its six planted faults, of which the short-resistor fault judges its 40 typical elements runs on row calibrated_error_tt. Its figures are those of Results, where they replaced, at the same digits, the figures of an earlier run of the five below; the logs kept of those five hold no figures, so the others were not compared.
 
 Those five runs, on clean clones of commits bcd0371, debf559, f4c0c5e, 13974cd and 9d67a07 under the same conditions on 2026-12-23, took 2,479 s, 2,785 s (while ngspice runs of the settling study used the other six cores), 2,997 s, 2,663 s and 3,161 s, 41 to 53 min, with 1,907 to 2,494 s for the spec check and 495 to 582 s for the faults. In them the elements testbench solved each of its 31 points as a separate operating point from the zero start. Since commit 16fbdca one dc sweep walks the 31 points, so that each point's newton search starts from the solution of the point before, and the code and the removed element of each point are read back from the data and enable inputs as applied. At ngspice's default tolerances the sweep's solutions lay up to 1.2 pA from the separate operating points, which the residuals of disabled elements feel: in the CI run of commit 16fbdca, stopped after its elements runs, ss_cold sample 13 gave cal_ratio 0.0909 against 0.1015. The testbench therefore runs at reltol 1e-6, vntol 1e-9 and abstol 1e-15 (commit b363866); on a copy of that sample's run folder the sweep and the separate operating points then agree within 0.01 pA at every point, and both give 0.1015. In the run of commit b363866 an elements run took a median of 6 to 7 s at six corners and 16 s at ff_cold, where every point of the sweep falls back to gmin stepping (from the run folders' times, two runs at a time on the two cores). Timed the same way on a copy of tt sample 1 (2026-12-23), the sweep took 6.7 to 7.4 s and the separate operating points 10.5 to 12.2 s; about 3 s of each load the extracted netlist and the models.
 
