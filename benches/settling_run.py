@@ -5,8 +5,8 @@ SIGNOFF_NETLIST (the extracted cells) and SIGNOFF_DIR (the run folder) set. The 
 benches/settling.sp; the block is the extracted one with the pieces of each net joined, so that the
 wire resistance drops out and every extracted capacitance stays, as signoff's capacitance-only
 extraction gives it. With the wire resistance in, one corner took 10 to 20 min of CPU for three
-instances of the block, against about one minute joined, and at tt the two read 37.29 ns and
-37.46 ns (doc/feedback_dac.rst, Settling). The figures are printed as benches/settling.py prints them.
+instances of the block, against about 90 s joined, and the two read within 0.16 ns of each other
+(the feedback DAC datasheet, Settling). The figures are printed as benches/settling.py prints them.
 """
 import os
 import re

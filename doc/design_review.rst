@@ -41,7 +41,7 @@ The table keeps the faults found in the release-1 plan before design work began,
      - Settling read the total output current, which carries the substrate-capacitance tail of every resistor.
      - medium
      - The figure is the toggled element's own current, from a second run with that element disabled and the outputs forced to the first run's voltages, judged against 0.1 % of that element's current. One comparison with resistors split into 16 segments.
-     - Row settling in ``signoff run signoff/dac.toml`` (``benches/settling.sp`` through ``benches/settling_run.py`` on the extracted block at the seven corners, worst 39.04 ns at ss_hot in the clean-clone CI run of 2026-12-23), and the 16-segment comparison in ``python3 doc/settling/compare.py segments`` (2026-12-23), whose difference is carried: 46.1 ns at ss_hot (table in the Feedback DAC document, Settling). An edge after a 400 ns hold carries 46.7 ns at ss_hot (same section).
+     - Row settling in ``signoff run signoff/dac.toml`` (``benches/settling.sp`` through ``benches/settling_run.py`` on the extracted block at the seven corners, worst 39.04 ns at ss_hot), and the 16-segment comparison in ``python3 doc/settling/compare.py segments``, whose difference is carried: 46.1 ns at ss_hot, and 46.7 ns for an edge after a 400 ns hold (the feedback DAC datasheet, Settling, names the runs). The comparison was to agree within 5 ns and does not at tt_cold, ss_cold and ss_hot (up to 7.04 ns), which stays open in ``signoff/pending``.
    * - 7
      - The switch was sized on 3.2 MOhm, but ss_cold pairs with res low, 2.72 MOhm.
      - medium
@@ -51,7 +51,7 @@ The table keeps the faults found in the release-1 plan before design work began,
      - The CI budget left out the second pass of the Monte Carlo rows that the calibrated-error fault makes.
      - medium
      - Budget of 560 elements runs, all DC points in one ngspice run.
-     - ``benches/elements.sp`` holds all 31 points in one ngspice run: one dc sweep walks the 16 codes and the 15 removals, and each point's search starts from the solution of the point before. The measured CI time is in the budget table of ``doc/feedback_dac.rst``.
+     - ``benches/elements.sp`` holds all 31 points in one ngspice run: one dc sweep walks the 16 codes and the 15 removals, and each point's search starts from the solution of the point before. The measured CI time is in the feedback DAC datasheet, CI budget.
    * - 9
      - A calibration offset of +4 in element units moved the code by 2, and code 7 still occurred.
      - medium

@@ -1,51 +1,86 @@
+import argparse
 import json
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+import numpy as np
 
 here = Path(__file__).resolve().parent
-runs = here.parents[1] / "build" / "signoff" / "dac" / "spec" / "elements"
-settling_runs = here.parents[1] / "build" / "signoff" / "dac.sim.settling" / "spec" / "settling"
-sys.path.insert(0, str(here.parents[1]))
-sys.path.insert(0, str(here.parents[1] / "benches"))
+root = here.parents[1]
+sys.path.insert(0, str(root))
+sys.path.insert(0, str(root / "benches"))
 from sielay import calibration  # noqa: E402
 import settling  # noqa: E402
 
+SAMPLES = 40
+CORNERS = 7
 
-def samples(corner):
-    found = {}
-    for folder in sorted(runs.glob(f"{corner}_sample_*")):
-        record = folder / "elements.json"
+# run folders under the build folder, and the command that writes each
+ELEMENT_RUNS = (Path("signoff", "dac", "spec", "elements"), "signoff run signoff/dac.toml")
+SETTLING_RUNS = (Path("signoff", "dac.sim.settling", "spec", "settling"), "signoff sim signoff/dac.toml settling")
+
+
+class Missing(Exception):
+    pass
+
+
+def folder(build, runs):
+    path, command = runs
+    found = build / path
+    if not found.is_dir():
+        raise Missing(f"{found} does not exist; `{command}` writes it")
+    return found, command
+
+
+def load_elements(build):
+    runs, command = folder(build, ELEMENT_RUNS)
+    values, residuals = {}, {}
+    for sample in sorted(runs.glob("tt_sample_*")):
+        record = sample / "elements.json"
         if not record.is_file():
-            sys.exit(f"{record} is missing; run signoff run signoff/dac.toml first")
-        found[folder.name] = np.array(json.loads(record.read_text())["elements_na"])
-    if len(found) != 40:
-        sys.exit(f"expected 40 samples at {corner} under {runs}, found {len(found)}")
-    return found
+            raise Missing(f"{record} is missing; `{command}` writes it")
+        try:
+            data = json.loads(record.read_text())
+            values[sample.name] = np.array(data["elements_na"], dtype=float)
+            residuals[sample.name] = data["residual_na"]
+        except (ValueError, KeyError, TypeError) as error:
+            raise Missing(f"{record} is garbled ({error}); `{command}` writes it anew") from None
+    if len(values) != SAMPLES:
+        raise Missing(f"expected {SAMPLES} samples at tt under {runs}, found {len(values)}; `{command}` writes them")
+    return runs, values, residuals
 
 
-def main():
+def load_settling(build):
+    runs, command = folder(build, SETTLING_RUNS)
+    judged = {}
+    for corner in sorted(runs.glob("*")):
+        path = corner / "settling.txt"
+        try:
+            waveform = settling.read(path)
+            figures, finals = settling.judge(waveform)
+        except settling.Unjudged as error:
+            raise Missing(f"{error}; `{command}` writes it") from None
+        judged[corner.name] = (waveform, figures, finals)
+    if len(judged) != CORNERS:
+        raise Missing(f"expected the {CORNERS} corners under {runs}, found {len(judged)}; `{command}` writes them")
+    return runs, judged
+
+
+def draw_elements(plt, runs, values, residuals):
     # element deviations over every sample at tt
-    values = samples("tt")
     deviations = np.concatenate([100 * (v / v.mean() - 1) for v in values.values()])
     figure, axes = plt.subplots(figsize=(6, 3.5))
     axes.hist(deviations, bins=30, color="#4a6fa5")
     axes.set_xlabel("element deviation from the sample's mean, %")
     axes.set_ylabel("elements")
-    axes.set_title(f"tt, 40 samples, {len(deviations)} elements, sigma {deviations.std(ddof=1):.3f} %")
+    axes.set_title(f"tt, {SAMPLES} samples, {len(deviations)} elements, sigma {deviations.std(ddof=1):.3f} %")
     figure.tight_layout()
     figure.savefig(here / "element_deviation.png", dpi=100)
 
     # code error of the sample with the largest one, before and after calibration
     worst = max(values, key=lambda name: np.abs(calibration.code_error(values[name])).max())
     element_values = values[worst]
-    record = json.loads((runs / worst / "elements.json").read_text())
-    result = calibration.calibrate(element_values, record["residual_na"])
+    result = calibration.calibrate(element_values, residuals[worst])
     codes = np.arange(calibration.CODES)
     figure, axes = plt.subplots(figsize=(6, 3.5))
     axes.plot(codes, 100 * calibration.code_error(element_values), "o-", label="e(c), uncorrected")
@@ -59,22 +94,13 @@ def main():
     print(f"wrote element_deviation.png and code_error.png from {runs} (worst sample {worst})")
 
 
-def settling_plot():
-    """The own current of the toggled elements around both edges, at the corner with the longest settling."""
-    judged = {}
-    for folder in sorted(settling_runs.glob("*")):
-        path = folder / "settling.txt"
-        if not path.is_file():
-            sys.exit(f"{path} is missing; run signoff sim signoff/dac.toml settling first")
-        waveform = settling.read(path)
-        figures, finals = settling.judge(waveform)
-        judged[folder.name] = (waveform, figures, finals)
-    if len(judged) != 7:
-        sys.exit(f"expected the seven corners under {settling_runs}, found {len(judged)}")
+def draw_settling(plt, runs, judged):
+    # the corner with the longest settling
     corner = max(judged, key=lambda name: max(map(max, judged[name][1].values())))
     waveform, figures, finals = judged[corner]
     time = np.array(waveform["time"])
     crossings = settling.edges(waveform["time"], waveform["v(d_0)"])
+
     # the judged period follows the start-up period
     judged_edges = crossings[2 * settling.STARTUP_PERIODS:2 * settling.STARTUP_PERIODS + 2]
     figure, panels = plt.subplots(1, 2, figsize=(9, 3.5), sharey=True)
@@ -99,13 +125,35 @@ def settling_plot():
                     "band 0.1 % dashed, row 50 ns red")
     figure.tight_layout()
     figure.savefig(here / "settling.png", dpi=100)
-    print(f"wrote settling.png from {settling_runs / corner}")
+    print(f"wrote settling.png from {runs / corner}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="draws the feedback DAC datasheet's pictures from signoff's run folders")
+    parser.add_argument("pictures", nargs="?", choices=("elements", "settling"), help="one set only; both by default")
+    parser.add_argument("--build", type=Path, default=root / "build", help="the build folder that holds signoff's runs")
+    arguments = parser.parse_args(argv)
+    chosen = [arguments.pictures] if arguments.pictures else ["elements", "settling"]
+
+    # every input is read before anything is drawn, so a missing run changes no picture
+    try:
+        elements = load_elements(arguments.build) if "elements" in chosen else None
+        settled = load_settling(arguments.build) if "settling" in chosen else None
+    except Missing as error:
+        sys.exit(f"plots.py: {error}; no picture was drawn")
+
+    try:
+        import matplotlib
+    except ImportError:
+        sys.exit("plots.py: matplotlib is needed to draw; python3 -m pip install -r doc/requirements.txt")
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    if elements:
+        draw_elements(plt, *elements)
+    if settled:
+        draw_settling(plt, *settled)
 
 
 if __name__ == "__main__":
-    if sys.argv[1:] not in ([], ["elements"], ["settling"]):
-        sys.exit("usage: plots.py [elements | settling]")
-    if sys.argv[1:] != ["settling"]:
-        main()
-    if sys.argv[1:] != ["elements"]:
-        settling_plot()
+    main()

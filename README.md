@@ -13,7 +13,7 @@ sielay is a Python library of SKY130 analog layout primitives and of the audio-c
 
 ## Required tools
 
-Magic 8.3, netgen, ngspice 45, KLayout 0.30, OpenVAF and the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed with its reason in `signoff/pending`.
+Magic 8.3, netgen, ngspice 45, KLayout 0.30, OpenVAF and the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed with its reason in `signoff/pending`. The same list holds every part of the specification that is not built yet, and `.ci/run` prints it.
 
 ## Commands
 
@@ -23,5 +23,7 @@ On a fresh machine:
     make check    # runs the tests and signoff run on every configuration
 
 `make` writes only under `build/`. The netlists in `cells/` and the LEF views in `lef/` are committed copies of generated files, refreshed by `make update-views` before a commit; `make check` compares them with the fresh build.
+
+`python3 doc/feedback_dac/plots.py` redraws the datasheet's result pictures from signoff's run folders. It needs matplotlib, listed in `doc/requirements.txt`, which the build and the tests do not use.
 
 `.ci/run` installs what these need, runs `make check` and fails when the build leaves the work tree changed.
