@@ -72,6 +72,20 @@ def test_garbled_record_fails(tmp_path, pictures):
     assert "garbled" in result.stderr
 
 
+@pytest.mark.parametrize("field, value", [("elements_na", [469.0] * 14), ("residual_na", [0.0] * 16),
+                                          ("elements_na", [469.0] * 14 + [float("nan")])])
+def test_wrong_or_unfinished_lists_fail_before_drawing(tmp_path, pictures, field, value):
+    runs = element_samples(tmp_path, 40)
+    record = runs / "tt_sample_3" / "elements.json"
+    data = json.loads(record.read_text())
+    data[field] = value
+    record.write_text(json.dumps(data))
+    result = plots(tmp_path, "elements")
+    assert result.returncode != 0
+    assert f"{record} is garbled (not 15 finite values in each list)" in result.stderr
+    assert "wrote" not in result.stdout
+
+
 def test_missing_record_fails(tmp_path, pictures):
     runs = element_samples(tmp_path, 40)
     (runs / "tt_sample_12" / "elements.json").unlink()

@@ -15,25 +15,27 @@ import settling  # noqa: E402
 SAMPLES = 40
 CORNERS = 7
 
-# run folders under the build folder, and the command that writes each
-ELEMENT_RUNS = (Path("signoff", "dac", "spec", "elements"), "signoff run signoff/dac.toml")
-SETTLING_RUNS = (Path("signoff", "dac.sim.settling", "spec", "settling"), "signoff sim signoff/dac.toml settling")
+# run folders under the build folder, and the commands that write them
+ELEMENT_RUNS = Path("signoff", "dac", "spec", "elements")
+ELEMENT_COMMAND = "signoff run signoff/dac.toml"
+SETTLING_RUNS = Path("signoff", "dac.sim.settling", "spec", "settling")
+SETTLING_COMMAND = "signoff sim signoff/dac.toml settling"
 
 
 class Missing(Exception):
     pass
 
 
-def folder(build, runs):
-    path, command = runs
+def folder(build, path, command):
     found = build / path
     if not found.is_dir():
         raise Missing(f"{found} does not exist; `{command}` writes it")
-    return found, command
+    return found
 
 
 def load_elements(build):
-    runs, command = folder(build, ELEMENT_RUNS)
+    command = ELEMENT_COMMAND
+    runs = folder(build, ELEMENT_RUNS, command)
     values, residuals = {}, {}
     for sample in sorted(runs.glob("tt_sample_*")):
         record = sample / "elements.json"
@@ -41,17 +43,22 @@ def load_elements(build):
             raise Missing(f"{record} is missing; `{command}` writes it")
         try:
             data = json.loads(record.read_text())
-            values[sample.name] = np.array(data["elements_na"], dtype=float)
-            residuals[sample.name] = data["residual_na"]
+            elements = np.array(data["elements_na"], dtype=float)
+            residual = np.array(data["residual_na"], dtype=float)
         except (ValueError, KeyError, TypeError) as error:
             raise Missing(f"{record} is garbled ({error}); `{command}` writes it anew") from None
+        shapes = {elements.shape, residual.shape}
+        if shapes != {(calibration.ELEMENTS,)} or not (np.isfinite(elements).all() and np.isfinite(residual).all()):
+            raise Missing(f"{record} is garbled (not {calibration.ELEMENTS} finite values in each list); `{command}` writes it anew")
+        values[sample.name], residuals[sample.name] = elements, residual
     if len(values) != SAMPLES:
         raise Missing(f"expected {SAMPLES} samples at tt under {runs}, found {len(values)}; `{command}` writes them")
     return runs, values, residuals
 
 
 def load_settling(build):
-    runs, command = folder(build, SETTLING_RUNS)
+    command = SETTLING_COMMAND
+    runs = folder(build, SETTLING_RUNS, command)
     judged = {}
     for corner in sorted(runs.glob("*")):
         path = corner / "settling.txt"
