@@ -1,9 +1,9 @@
 PYTHON ?= python3
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := resistor_array switch_pair dac_element feedback_dac mim_array pnp_tile
+PRIMITIVES := resistor_array switch_pair mim_array pnp_tile
 CONFIGS := primitives dac
 
-.PHONY: all views osdi check test layout-check signoff update-views clean
+.PHONY: all views osdi check test layout-check signoff update-views characterisation request clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -11,30 +11,36 @@ all: views
 
 views: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/cells/%.spice) osdi
 
-build/tcl/%.tcl build/cells/%.spice: specs/%.yaml sielay/*.py sielay/templates/*
-	$(PYTHON) -m sielay.build --cells build/cells --build build $<
+# one run of the generator writes a request's netlist, Magic script, Verilog-A view and bench decks
+build/tcl/%.tcl build/cells/%.spice build/veriloga/%.va build/benches/%.sp: specs/%.yaml sielay/*.py sielay/templates/* sielay/templates/*/* sielay/data/*
+	$(PYTHON) -m sielay.build --build build $<
 
-# magic writes every generator cell beside the top cell, so each cell gets its own folder
 build/gds/%.gds build/lef/%.lef: build/tcl/%.tcl
-	rm -rf build/mag/$* && mkdir -p build/mag/$* build/gds build/lef
-	cd build/mag/$* && timeout 900 magic -dnull -noconsole -rcfile $(MAGICRC) < ../../tcl/$*.tcl > magic.log 2>&1 \
-		|| { tail -20 magic.log; exit 1; }
-	test -s build/mag/$*/$*.gds && test -s build/mag/$*/$*.lef
-	mv build/mag/$*/$*.gds build/gds/$*.gds
-	{ echo "# $*, written by Magic from the script that sielay.build makes of specs/$*.yaml; refreshed by make update-views"; \
-		cat build/mag/$*/$*.lef; } > build/lef/$*.lef
+	$(PYTHON) -m sielay.magic $* --build build --source specs/$*.yaml
 
 osdi: $(CELLS:%=build/osdi/%.osdi)
 
-build/osdi/%.osdi: veriloga/%.va
+build/osdi/%.osdi: build/veriloga/%.va
 	mkdir -p build/osdi
 	openvaf $< -o $@
 
-# the committed netlists, LEF views and datasheet pictures are refreshed here only, before a commit
+# every view of one request from any path, GDS and LEF too: make request REQUEST=path/to/ladder.yaml
+request:
+	test -n "$(REQUEST)" || { echo "give the request: make request REQUEST=path/to/request.yaml"; exit 1; }
+	$(PYTHON) -m sielay.build --magic --build build/requests/$(basename $(notdir $(REQUEST))) $(REQUEST)
+
+# the committed netlists, LEF views, Verilog-A views, bench decks and datasheet pictures are refreshed here only, before a commit
 update-views: views
 	cp $(CELLS:%=build/cells/%.spice) cells/
 	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(CELLS:%=build/veriloga/%.va) veriloga/
+	mkdir -p benches/views
+	cp $(CELLS:%=build/benches/%.sp) $(PRIMITIVES:%=build/benches/%_model.sp) benches/views/
 	$(PYTHON) doc/feedback_dac/picture.py
+
+# the switches' on-resistance at tt that the views read, sielay/data/switch_ron.csv, refreshed here only
+characterisation:
+	$(PYTHON) -m sielay.characterise specs/*.yaml --run build/characterise
 
 check: views osdi
 	$(MAKE) test
@@ -42,10 +48,14 @@ check: views osdi
 	$(MAKE) signoff
 
 # the project's own check of dummies, ring and array order, which extraction cannot see
-layout-check: build/gds/resistor_array.gds build/gds/feedback_dac.gds
+LAYOUT_CHECKED := resistor_array feedback_dac mim_array pnp_tile
+
+# every cell is checked even when one fails
+layout-check: $(LAYOUT_CHECKED:%=build/gds/%.gds)
 	mkdir -p build/layout_check
-	$(PYTHON) -m sielay.layout_check specs/resistor_array.yaml build/gds/resistor_array.gds --report build/layout_check/resistor_array.txt
-	$(PYTHON) -m sielay.layout_check specs/feedback_dac.yaml build/gds/feedback_dac.gds --report build/layout_check/feedback_dac.txt
+	status=0; for cell in $(LAYOUT_CHECKED); do \
+		$(PYTHON) -m sielay.layout_check specs/$$cell.yaml build/gds/$$cell.gds --report build/layout_check/$$cell.txt || status=1; \
+	done; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

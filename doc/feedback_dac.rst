@@ -12,7 +12,7 @@ dump switch     pfet_01v8_lvt, 2 um, L 0.35                      two
 gate drive      nfet_01v8 0.84 um and pfet_01v8 1.26 um, L 0.15  two NAND2 and an inverter
 =============== ================================================ ===============================================
 
-``make`` generates the block from ``specs/feedback_dac.yaml`` and writes its schematic, Magic script, GDS and LEF under ``build/``.
+``make`` generates the block from ``specs/feedback_dac.yaml`` and writes its schematic, Magic script, GDS, LEF, DC bench deck and Verilog-A view under ``build/``. The view and the deck are written from templates with the kit's typical values and the switches' characterised on-resistance, as the views of every request are (Views of a request); rows model_agreement and element_model_agreement compare the views of the block and of one element with their extracted cells at tt.
 
 Ports
 -----

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from sielay import request as requests
+from sielay import characterise, kitmodel, magic, views
 from sielay import dac_element, feedback_dac, mim_array, pnp_tile, resistor_array, rows, switch_pair
 from sielay.drawing import TEMPLATES, Box, Drawing, LayoutError
 
@@ -69,32 +70,59 @@ def write(path, text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m sielay.build")
-    parser.add_argument("specs", nargs="+", type=Path)
-    parser.add_argument("--cells", type=Path, default=Path("build/cells"))
-    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser = argparse.ArgumentParser(
+        prog="sielay-build",
+        description="Builds each request's SPICE netlist, Magic script, Verilog-A view and bench decks into a build folder; "
+        "with --magic also its GDS and LEF.",
+    )
+    parser.add_argument("specs", nargs="+", type=Path, help="request files (YAML)")
+    parser.add_argument("--build", type=Path, default=Path("build"), help="build folder (default build)")
+    parser.add_argument("--cells", type=Path, help="folder of the netlists (default BUILD/cells)")
+    parser.add_argument("--magic", action="store_true", help="also run Magic for the GDS and the LEF")
+    parser.add_argument("--templates", type=Path, help="a folder of changed view templates in place of sielay's own")
     args = parser.parse_args(argv)
+    cells = args.cells or args.build / "cells"
 
-    # every spec is drawn before anything is written, so a bad one leaves no files
+    # every request is drawn and every view made before anything is written, so a bad one leaves no files
     results = []
     try:
         for path in args.specs:
             spec = requests.load(path)
             drawing, ports, lines = builder(spec)(spec)
-            results.append((path, spec, drawing, ports, lines))
-    except (requests.RequestError, LayoutError) as error:
+            made = views.make(spec, ports, path.as_posix(), args.build / "characterise", templates=args.templates)
+            results.append((path, spec, drawing, ports, lines, made))
+    except (requests.RequestError, LayoutError, views.ViewError, kitmodel.ModelError,
+            characterise.CharacterisationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for path, spec, drawing, ports, lines in results:
+    cells_seen = [spec.cell for _, spec, *_ in results]
+    repeated = sorted({cell for cell in cells_seen if cells_seen.count(cell) > 1})
+    if repeated:
+        print(f"error: two requests name the cell {', '.join(repeated)}", file=sys.stderr)
+        return 1
+
+    for path, spec, drawing, ports, lines, made in results:
         netlist = TEMPLATES.get_template("subckt.spice.j2").render(
             cell=spec.cell, source=path.as_posix(), ports=ports, lines=lines
         )
-        write(args.cells / f"{spec.cell}.spice", netlist)
+        write(cells / f"{spec.cell}.spice", netlist)
         write(args.build / "tcl" / f"{spec.cell}.tcl", drawing.tcl())
         box = drawing.bbox()
         predicted = {"width_um": round(box.width, 3), "height_um": round(box.height, 3), "area_um2": round(drawing.area_um2(), 3)}
         write(args.build / "tcl" / f"{spec.cell}.area.json", json.dumps(predicted, indent=1) + "\n")
+        write(args.build / "veriloga" / f"{spec.cell}.va", made.veriloga)
+        for name, text in made.benches.items():
+            write(args.build / "benches" / f"{name}.sp", text)
+
+    if args.magic:
+        for path, spec, *_ in results:
+            try:
+                gds, lef = magic.run(spec.cell, args.build, path.as_posix())
+            except magic.MagicError as error:
+                print(f"error: {error}", file=sys.stderr)
+                return 1
+            print(f"{spec.cell}: {gds} and {lef}")
     return 0
 
 

@@ -33,3 +33,7 @@ def resistor_model(width):
 MIM_LEAST = 2.0
 MIM_MOST = 30.0
 MIM_GRID = 0.01
+
+# the typical conditions at which the views' parameters are taken
+TYPICAL_VDD = 1.8
+TYPICAL_TEMP = 27

@@ -46,6 +46,9 @@ LISTED = 3
 # half side of the spot marking a body's centre, in database units
 SPOT = 5
 
+# the drawing grid, in database units of 1 nm
+GRID_DBU = 5
+
 
 class InputError(Exception):
     pass
@@ -78,14 +81,18 @@ class Result:
         return not self.failures
 
 
-def load_spec(path):
+def load_request(path):
     path = Path(path)
     if not path.exists():
         raise InputError(f"{path}: no such spec file")
     try:
-        spec = requests.load(path)
+        return requests.load(path)
     except requests.RequestError as error:
         raise InputError(str(error)) from None
+
+
+def load_spec(path):
+    spec = load_request(path)
     if isinstance(spec, requests.ResistorArrayRequest):
         return spec.cell, spec
     array = getattr(spec, "resistors", None)
@@ -424,6 +431,11 @@ def count_dummies(request, stripes, failures):
 
 
 def check(spec_path, gds_path):
+    spec = load_request(spec_path)
+    if isinstance(spec, requests.MimArrayRequest):
+        return check_mim(spec, *read_gds(gds_path, spec.cell))
+    if isinstance(spec, requests.PnpTileRequest):
+        return check_pnp(spec, *read_gds(gds_path, spec.cell))
     cell, request = load_spec(spec_path)
     layout, top = read_gds(gds_path, cell)
     extraction = Extraction(layout, top)
@@ -462,6 +474,262 @@ def check(spec_path, gds_path):
         ("order match", order, "yes"),
     ]
     return Result(cell, [(item, got, want, "pass" if str(got) == str(want) else "fail") for item, got, want in rows], failures)
+
+
+# MiM array and pnp tile
+
+CAPM = (89, 44)
+DIFF = (65, 20)
+VIA3 = (70, 44)
+
+# the substrate ring's width as the generators draw it
+RING_WIDTH = 0.5
+
+
+class Wiring:
+    """Nets of a flat layout from diffusion and tap up to metal5, with the MiM top plate on via3."""
+
+    def __init__(self, layout, top):
+        self.dbu = layout.dbu
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+        def layer(spec, name):
+            return self.l2n.make_layer(layout.layer(*spec), name)
+
+        self.diff = layer(DIFF, "diff")
+        self.tap = layer(TAP, "tap")
+        self.p_implant = layer(P_IMPLANT, "p_implant")
+        self.capm = layer(CAPM, "capm")
+        licon = layer(LICON, "licon")
+        self.metals = {name: layer(spec, name) for name, spec in METALS}
+
+        # via3 on a capacitor joins its top plate to metal4 and does not touch the metal3 under it
+        via3 = self.metals.pop("via3")
+        on_plate = via3 & self.capm
+        plain = via3 - self.capm
+        self.l2n.register(on_plate, "via3_plate")
+        self.l2n.register(plain, "via3_plain")
+
+        for region in [self.diff, self.tap, licon, self.capm, on_plate, plain] + list(self.metals.values()):
+            self.l2n.connect(region)
+        self.l2n.connect(self.diff, licon)
+        self.l2n.connect(self.tap, licon)
+        self.l2n.connect(licon, self.metals["li1"])
+        stack = ["li1", "mcon", "met1", "via1", "met2", "via2", "met3"]
+        for lower, upper in zip(stack, stack[1:]):
+            self.l2n.connect(self.metals[lower], self.metals[upper])
+        self.l2n.connect(self.metals["met3"], plain)
+        self.l2n.connect(plain, self.metals["met4"])
+        self.l2n.connect(self.capm, on_plate)
+        self.l2n.connect(on_plate, self.metals["met4"])
+        self.l2n.connect(self.metals["met4"], self.metals["via4"])
+        self.l2n.connect(self.metals["via4"], self.metals["met5"])
+        for metal, purposes in LABELS.items():
+            for number, spec in enumerate(purposes):
+                texts = self.l2n.make_text_layer(layout.layer(*spec), f"{metal}_text_{number}")
+                self.l2n.connect(self.metals[metal], texts)
+        self.l2n.extract_netlist()
+
+    def names(self, region, point):
+        """Label names of the net of a wired layer at a point; None where the layer is absent."""
+        net = self.l2n.probe_net(region, point)
+        if net is None:
+            return None
+        return frozenset(name for name in net.name.split(",") if name) if net.name else frozenset()
+
+    def um(self, value):
+        return round(value * self.dbu, 3)
+
+
+def grid(centres):
+    """Rows from the top and columns from the left of a set of points, by their distinct coordinates."""
+    columns = sorted({x for x, _ in centres})
+    rows = sorted({y for _, y in centres}, reverse=True)
+    return rows, columns
+
+
+def check_frame(wiring, spots, net, failures, what):
+    """The substrate ring: on tap, li1 and met1, the band of the ring's width inside the tap's outline
+    must be one loop with a single opening around every spot, and the tap must be on the net."""
+    ring = (wiring.tap & wiring.p_implant).merged()
+    if ring.is_empty():
+        failures.append("substrate ring missing: no p+ tap (65/44 with 94/20) in the layout")
+        return "no", "none"
+    outline = ring.bbox()
+    width = int(round(RING_WIDTH / wiring.dbu))
+    frame = db.Region(outline) - db.Region(outline.enlarged(-width, -width))
+    points = db.Region([db.Box(point, point).enlarged(SPOT, SPOT) for point in spots])
+
+    closed = []
+    for name, region in (("tap", ring), ("li1", wiring.metals["li1"]), ("met1", wiring.metals["met1"])):
+        band = (region & frame).merged()
+        found = False
+        for polygon in band.each():
+            for hole in range(polygon.holes()):
+                opening = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+                if points.inside(opening).count() == points.count():
+                    found = True
+        if found:
+            closed.append(name)
+        else:
+            failures.append(f"substrate ring is open on {name}: no closed {name} loop around every {what}")
+
+    # the ring's net, read on its tap at the outline's lower-left corner
+    corner = db.Point(outline.left + width // 2, outline.bottom + width // 2)
+    names = wiring.names(wiring.tap, corner)
+    on = ", ".join(sorted(names)) if names else "unlabelled"
+    if names and net in names:
+        on = net
+    else:
+        failures.append(f"substrate ring is on net {on}, not {net}")
+    return ("yes" if len(closed) == 3 else f"no (closed on {', '.join(closed) or 'none'})"), on
+
+
+def check_mim(request, layout, top):
+    wiring = Wiring(layout, top)
+    failures = []
+    ring = 1 if request.dummy_ring else 0
+    rows_wanted = len(request.order) + 2 * ring
+    columns_wanted = len(request.order[0]) + 2 * ring
+    expected = []
+    for row in range(rows_wanted):
+        line = []
+        for column in range(columns_wanted):
+            inner = (row - ring, column - ring)
+            border = not (0 <= inner[0] < len(request.order) and 0 <= inner[1] < len(request.order[0]))
+            line.append("dummy" if border else request.order[inner[0]][inner[1]])
+        expected.append(line)
+    wanted = rows_wanted * columns_wanted
+
+    # capacitors and their plates' nets
+    plates = list(wiring.capm.merged().each())
+    found = {}
+    for polygon in plates:
+        point = inside_point(polygon)
+        centre = polygon.bbox().center()
+        top_names = wiring.names(wiring.capm, point) or frozenset()
+        bottom_names = wiring.names(wiring.metals["met3"], point) or frozenset()
+        name = None
+        for group in request.groups:
+            if group.top in top_names and group.bottom in bottom_names:
+                name = group.name
+        if name is None and requests.MIM_DUMMY_NET in top_names and requests.MIM_DUMMY_NET in bottom_names:
+            name = "dummy"
+        if name is None:
+            shown = lambda names: ", ".join(sorted(names)) or "unlabelled"
+            name = f"top {shown(top_names)} / bottom {shown(bottom_names)}"
+        found[(centre.x, centre.y)] = name
+    if len(plates) != wanted:
+        failures.append(f"capacitors found: {len(plates)}, {wanted} expected")
+
+    rows, columns = grid(found)
+    placed = {}
+    order = "yes"
+    if len(rows) != rows_wanted or len(columns) != columns_wanted:
+        failures.append(f"the capacitors stand in {len(rows)} rows and {len(columns)} columns, "
+                        f"{rows_wanted} and {columns_wanted} expected")
+        order = "not compared"
+    else:
+        placed = {(rows.index(y), columns.index(x)): name for (x, y), name in found.items()}
+
+    # dummy ring
+    border = [(r, c) for r in range(rows_wanted) for c in range(columns_wanted) if expected[r][c] == "dummy"]
+    dummies = sum(1 for place in border if placed.get(place) == "dummy")
+    if placed and dummies != len(border):
+        missing = [place for place in border if placed.get(place) != "dummy"]
+        where = ", ".join(f"row {r + 1}, column {c + 1}" for r, c in missing[:LISTED])
+        more = len(missing) - LISTED
+        failures.append(f"dummy ring incomplete: {dummies} of {len(border)} dummies found; none at {where}"
+                        + (f" and {more} more" if more > 0 else ""))
+
+    # order of the units
+    if placed:
+        for r in range(rows_wanted):
+            for c in range(columns_wanted):
+                want, got = expected[r][c], placed.get((r, c), "nothing")
+                if want != got and want != "dummy":
+                    order = "no"
+                    failures.append(f"order differs at row {r + 1}, column {c + 1}: expected {want}, found {got}")
+
+    # drawn centroids of the two groups, on the 5 nm grid
+    centroid = {}
+    for group in request.groups:
+        points = [(x, y) for (x, y), name in found.items() if name == group.name]
+        if points:
+            centroid[group.name] = (sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points))
+    centred = "not compared"
+    if len(centroid) == 2:
+        (first, a), (second, b) = centroid.items()
+        centred = "yes" if abs(a[0] - b[0]) <= GRID_DBU and abs(a[1] - b[1]) <= GRID_DBU else "no"
+        if centred == "no":
+            failures.append(f"drawn centroids differ: {first} at ({wiring.um(a[0])}, {wiring.um(a[1])}) um, "
+                            f"{second} at ({wiring.um(b[0])}, {wiring.um(b[1])}) um")
+
+    spots = [db.Point(int(x), int(y)) for x, y in found]
+    closed, net = check_frame(wiring, spots, requests.MIM_DUMMY_NET, failures, "capacitor")
+
+    rows_table = [
+        ("capacitors found", len(plates), wanted),
+        ("dummies in the ring", dummies, len(border)),
+        ("order match", order, "yes"),
+        ("centroids equal", centred, "yes"),
+        ("ring closed", closed, "yes"),
+        ("ring net", net, requests.MIM_DUMMY_NET),
+    ]
+    return Result(request.cell, [(item, got, want, "pass" if str(got) == str(want) else "fail")
+                                 for item, got, want in rows_table], failures)
+
+
+def check_pnp(request, layout, top):
+    wiring = Wiring(layout, top)
+    failures = []
+    nets = {"unit": request.unit_emitter, "group": request.group_emitter}
+    emitters = list((wiring.diff & wiring.p_implant).merged().each())
+    wanted = sum(len(row) for row in request.placement)
+    if len(emitters) != wanted:
+        failures.append(f"emitters found: {len(emitters)}, {wanted} expected")
+
+    found = {}
+    for polygon in emitters:
+        centre = polygon.bbox().center()
+        names = wiring.names(wiring.diff, inside_point(polygon)) or frozenset()
+        role = [place for place, net in nets.items() if net in names]
+        found[(centre.x, centre.y)] = role[0] if len(role) == 1 else (", ".join(sorted(names)) or "unlabelled")
+
+    rows, columns = grid(found)
+    side = len(request.placement)
+    centre_place = (side // 2, side // 2)
+    placement = "yes"
+    unit_at = "not found"
+    if len(rows) != side or len(columns) != side:
+        failures.append(f"the emitters stand in {len(rows)} rows and {len(columns)} columns, {side} and {side} expected")
+        placement = "not compared"
+    else:
+        placed = {(rows.index(y), columns.index(x)): role for (x, y), role in found.items()}
+        units = [place for place, role in placed.items() if role == "unit"]
+        if units:
+            unit_at = "centre" if units == [centre_place] else ", ".join(f"row {r + 1}, column {c + 1}" for r, c in sorted(units))
+        if unit_at != "centre":
+            where = f"found at {unit_at}" if units else "no emitter is on its net"
+            failures.append(f"the unit emitter ({request.unit_emitter}) is not alone in the centre: {where}")
+        for r in range(side):
+            for c in range(side):
+                want, got = request.placement[r][c], placed.get((r, c), "nothing")
+                if want != got:
+                    placement = "no"
+                    failures.append(f"placement differs at row {r + 1}, column {c + 1}: expected {want} ({nets[want]}), found {got}")
+
+    spots = [db.Point(int(x), int(y)) for x, y in found]
+    closed, net = check_frame(wiring, spots, request.collector, failures, "emitter")
+    rows_table = [
+        ("emitters found", len(emitters), wanted),
+        ("unit emitter at", unit_at, "centre"),
+        ("placement match", placement, "yes"),
+        ("ring closed", closed, "yes"),
+        ("ring net", net, request.collector),
+    ]
+    return Result(request.cell, [(item, got, want, "pass" if str(got) == str(want) else "fail")
+                                 for item, got, want in rows_table], failures)
 
 
 def table(rows):

@@ -67,8 +67,8 @@ def test_view_ports_follow_schematic(cell):
 def test_dac_view_parameters():
     text = (VIEWS / "feedback_dac.va").read_text()
     names = re.findall(r"(?m)^\s*parameter\s+real\s+(\w+)\s*=", text)
-    units = [f"{side}_{k}" for side in ("rp", "rm") for k in range(ELEMENTS)]
-    assert sorted(names) == sorted(units + ["rsw"])
+    units = [f"{part}_{side}_{k}" for part in ("body", "heads") for side in ("rp", "rm") for k in range(ELEMENTS)]
+    assert sorted(names) == sorted(units + ["head_tc1", "head_tc2", "head_tnom", "rsw", "rdump"])
 
 
 # element view in ngspice

@@ -1,10 +1,11 @@
-pnp ptat delta-Vbe of the 1:8 pnp tile at 1 uA per unit
+pnp_tile ptat delta-Vbe of the 1:8 tile at 1e-06 A into each emitter
+* written by sielay.build from specs/pnp_tile.yaml; do not edit
 xdut e1 e8 b c pnp_tile
 
 vb b 0 0
 vc c 0 0
-iunit 0 e1 1u
-igroup 0 e8 1u
+iunit 0 e1 1e-06
+igroup 0 e8 1e-06
 
 * the corner sets .temp, so the ideal value takes the run's own temperature from this source
 btemp temp 0 v=temper

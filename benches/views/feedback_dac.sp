@@ -1,7 +1,10 @@
-feedback dac verilog-a view against the extracted block at code 9, every element enabled
+feedback_dac outputs at the virtual grounds at code 9, every element enabled, against the verilog-a view
+* written by sielay.build from specs/feedback_dac.yaml; do not edit
+* the point: code 9 of 15, so that 9 elements steer to outp and the rest to outn and the
+* differential current is 3 element currents, every switch conducting
 xdut d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7 d_8 d_9 d_10 d_11 d_12 d_13 d_14 en_0 en_1 en_2 en_3 en_4 en_5 en_6 en_7 en_8 en_9 en_10 en_11 en_12 en_13 en_14 outp outn vrefp vrefm vcm vdd vss feedback_dac
-nview d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7 d_8 d_9 d_10 d_11 d_12 d_13 d_14 en_0 en_1 en_2 en_3 en_4 en_5 en_6 en_7 en_8 en_9 en_10 en_11 en_12 en_13 en_14 view_outp view_outn vrefp vrefm vcm vdd vss dac_view
-.model dac_view feedback_dac
+nview d_0 d_1 d_2 d_3 d_4 d_5 d_6 d_7 d_8 d_9 d_10 d_11 d_12 d_13 d_14 en_0 en_1 en_2 en_3 en_4 en_5 en_6 en_7 en_8 en_9 en_10 en_11 en_12 en_13 en_14 view_outp view_outn vrefp vrefm vcm vdd vss view_feedback_dac
+.model view_feedback_dac feedback_dac
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0

@@ -1,0 +1,103 @@
+Views of a request
+==================
+
+Every request, from ``specs/`` or from any other path, gets five views from one command::
+
+    sielay-build --magic --build FOLDER REQUEST.yaml ...
+    make request REQUEST=path/to/request.yaml        # into build/requests/NAME
+
+=========================== ======================================================================================
+file under FOLDER           view
+=========================== ======================================================================================
+``cells/CELL.spice``        schematic netlist, one ``.subckt`` of the kit's devices
+``tcl/CELL.tcl``            Magic script that places Magic's own device generators and draws the wiring
+``gds/CELL.gds``            layout, written by Magic in batch from the script (``--magic``)
+``lef/CELL.lef``            abstract with the labelled pins, written by Magic (``--magic``)
+``benches/CELL.sp``         the request's own bench deck (primitives and blocks)
+``benches/CELL_model.sp``   the Verilog-A view against the cell at one point (primitives)
+``veriloga/CELL.va``        behavioural Verilog-A view, compiled with OpenVAF
+=========================== ======================================================================================
+
+``sielay-build`` is the console entry of ``pyproject.toml``; ``python3 -m sielay.build`` is the same command. It reads and draws every request and renders every view before it writes a file, so a request that the generator refuses, a value that the kit's library does not give, or a rendered view value that is not a finite number ends it with one ``error:`` line and no file written. ``--templates FOLDER`` renders from a copy of ``sielay/templates`` in place of the installed one. For the requests under ``specs/``, ``make`` builds the same files under ``build/`` and ``make update-views`` copies the netlists, LEF views, Verilog-A views and decks to ``cells/``, ``lef/``, ``veriloga/`` and ``benches/views/``, which ``signoff run`` compares with a fresh build.
+
+Verilog-A views
+---------------
+
+The views come from the jinja2 templates in ``sielay/templates/veriloga``, one for each primitive kind and each block. No template holds a device value: each is a parameter whose value is taken, when the view is written, from the request and from the kit's typical section (``.lib tt`` of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` and the files it includes, read by ``sielay/kitmodel.py`` with every random function at its mean).
+
+============== ========================================================== ===========================================================
+kind           parameters                                                 taken from
+============== ========================================================== ===========================================================
+resistor array ``body_UNIT``, ``heads_UNIT`` per unit; ``head_tc1``,      res_xhigh_po's ``rbody`` (sheet resistance over the effective
+               ``head_tc2``, ``head_tnom``                                length and width) and two ``rhead`` per stripe, at the
+                                                                          request's width and stripe length; the reshead model's
+                                                                          temperature coefficients
+MiM array      ``c_GROUP`` per group                                      cap_mim_m3_1's ``carea``, the area coefficient times each side
+                                                                          grown by the kit's dw, times the group's units
+switch pair    ``rsw``                                                    one finger's on-resistance at tt, 1.8 V, 27 C, source at
+                                                                          0.9 V, 1 mV across, over the finger count
+pnp tile       ``unit_count``, ``group_count``, and ``is`` to ``tnf2``    the tile's device counts (the saturation-current ratio) and
+                                                                          the Gummel-Poon DC entries of the device's model card
+dac_element,   the resistor array's and the switch pair's, ``rdump``      the same, at the block's resistor and switch sizes
+feedback_dac
+============== ========================================================== ===========================================================
+
+The switches' on-resistance comes from a characterisation run, not from the model's equations: ``make characterisation`` runs ``python3 -m sielay.characterise specs/*.yaml``, one ngspice run of one finger per switch size of the requests under ``specs/``, and writes ``sielay/data/switch_ron.csv``. A size that the table lacks is simulated in the same way into ``FOLDER/characterise`` when a view is written. ngspice 45 applies the kit's reshead temperature coefficients to the heads but not the resbody coefficients to the body, whose value depends on its own voltage; the resistor views do the same.
+
+What the views leave out: the resistors' voltage coefficients and substrate capacitance, the MiM array's wiring capacitance, the switches' change of on-resistance with voltage, corner and temperature, the pnp's series resistances and junction capacitances, and every device's mismatch. The gate drive of the blocks is a threshold at half the supply.
+
+Bench decks
+-----------
+
+The decks come from ``sielay/templates/benches`` with the supply as ``{vdd}``, which signoff sets from each corner.
+
+============== =================================================================== ===========================
+kind           deck                                                                prints
+============== =================================================================== ===========================
+resistor array each port but the last 0.75 V above the last, in its own copy,      ``r_PORT_ohm``,
+               the other ports open; the expected ratio from the units' network    ``ratio_error_pct``
+MiM array      each group's top plate driven at 1 MHz in its own copy, the other   ``c_GROUP_ff``,
+               ports grounded                                                      ``ratio_error_pct``
+switch pair    both switches on, source 0.9 V, 1 mV across each                    ``ron1_ohm``, ``ron2_ohm``,
+                                                                                   ``ron_mismatch_pct``
+pnp tile       1 uA into each emitter, base and collector at 0 V                   ``dvbe_mv``, ``ptat_error_pct``
+dac_element    data high and enabled, outputs at 0.9 V, against the view           ``model_error_pct``
+feedback_dac   code 9 of 15, every element enabled, against the view               ``model_error_pct``
+============== =================================================================== ===========================
+
+Each primitive's ``_model`` deck puts the cell and its compiled view side by side at the bench's own point and prints ``model_error_pct``. ``signoff/primitives.toml`` runs the four primitive decks at the seven corners and the four ``_model`` decks at tt; ``signoff/dac.toml`` runs the two block decks at tt.
+
+Agreement with the extracted cells
+----------------------------------
+
+Each row compares the compiled view with the extracted cell at tt (run V1 for the primitives, run V2 for the blocks), against 1 %.
+
+========================== ============================================================ ========== ======
+row                        point                                                        figure     result
+========================== ============================================================ ========== ======
+resistor_model_agreement   ta 0.75 V above mid, tb open                                 0.0111 %   met
+switch_model_agreement     source 0.9 V, 1 mV across, gate at 0 V                       0.00031 %  met
+capacitor_model_agreement  1 MHz at ta, every other port grounded                       7.85 %     unmet
+pnp_model_agreement        1 uA into each emitter                                       0.0165 %   met
+element_model_agreement    data high and enabled, outputs at 0.9 V                      0.0429 %   met
+model_agreement            code 9, every element enabled                                0.0413 %   met
+========================== ============================================================ ========== ======
+
+The MiM row is open in ``signoff/pending``. The extraction gives the ta plate 894.4 fF where the view gives the kit's 824.2 fF. Of the 70 fF, 38 fF (4.6 %) are 9.49 fF on each of the four capacitors that the extraction adds between the plates of a lone kit cap_mim_m3_1 cell of 10 um x 10 um, on top of the device; the rest, 32 fF (3.9 %), is the array's wiring on the ta net, 7.8 fF to ba, 9.9 fF to tb, 12.2 fF to vss and 2.3 fF to bb. The view against the schematic netlist, where neither is present, differs by less than 0.001 % (``tests/test_views.py``).
+
+Tests
+-----
+
+``tests/test_views.py`` copies the three-unit ladder (``tests/cases/ladder.yaml``) and the six-unit MiM request (``tests/cases/mim_six.yaml``) to a folder outside the project and builds both with ``--magic``: all views are written, the layout check passes on both GDS files, both views compile with OpenVAF, and each deck runs once in ngspice on the schematic netlist, with the ladder's resistances within 0.5 % of the kit's stripe value times the units and the MiM groups within 1 % of the area coefficient by hand. Every deck of the requests under ``specs/`` runs once on its schematic netlist in the same way. The kit values are compared with a second source: one stripe of res_xhigh_po at 1.41 um by 20 um in ngspice at 27 C and 85 C (29,590.7 Ohm and 29,580.9 Ohm) and by hand from the sheet and head resistance, a 10 um MiM unit by hand (206.045 fF), and the table's 7 um switch finger against a fresh characterisation run. A width off the kit's list, a garbled or non-finite or unknown template value, a kit library without ``rhead`` or without the MiM area coefficient, and a garbled or missing switch table each fail with one message and write nothing.
+
+Runs
+----
+
+=== ========== ================================================================================================
+run date       what was run
+=== ========== ================================================================================================
+V1  2026-12-23 ``signoff run signoff/primitives.toml`` on the work tree of the commit that adds this page
+V2  2026-12-23 ``signoff run signoff/dac.toml`` on the same work tree
+=== ========== ================================================================================================
+
+The 9.49 fF of a lone kit capacitor and the split of the ta plate's extracted capacitance were read off Magic extractions of a scratch cell and of the built array, which are not committed.

@@ -1,0 +1,21 @@
+`include "disciplines.vams"
+
+// {{ cell }}, written by sielay.build from {{ source }}; do not edit
+// each group is its units of cap_mim_m3_1 at {{ w | um }} x {{ l | um }} um, at the kit's typical model: the area
+// coefficient {{ ca | number }} F/um^2 times each side grown by {{ dw | number }} um, which is the area and
+// perimeter part together; the wiring capacitance of the drawn array is not in this view
+module {{ cell }}({{ ports | join(", ") }});
+    inout {{ ports | join(", ") }};
+    electrical {{ ports | join(", ") }};
+
+{% for group in groups %}
+    // group {{ group.name }}, {{ group.units }} units
+    parameter real c_{{ group.name }} = {{ group.c | positive }} from (0:inf);
+{% endfor %}
+
+    analog begin
+{% for group in groups %}
+        I({{ group.top }}, {{ group.bottom }}) <+ c_{{ group.name }} * ddt(V({{ group.top }}, {{ group.bottom }}));
+{% endfor %}
+    end
+endmodule

@@ -1,6 +1,6 @@
 # sielay
 
-sielay is a Python library of SKY130 analog layout primitives and of the audio-converter blocks built from them. Release 1 is the 15-element resistive feedback DAC of a third-order continuous-time delta-sigma modulator and the programmable input attenuator ahead of it. Every cell is generated from a YAML request under `specs/`. Python writes the schematic SPICE netlist and a Magic Tcl script that places Magic's own device generators, and Magic in batch writes the .mag, GDS and LEF from that script.
+sielay is a Python library of SKY130 analog layout primitives and of the audio-converter blocks built from them. Release 1 is the 15-element resistive feedback DAC of a third-order continuous-time delta-sigma modulator and the programmable input attenuator ahead of it. Every cell is generated from a YAML request, those of release 1 under `specs/`. For each request the library writes five views: the schematic SPICE netlist, a Magic Tcl script that places Magic's own device generators (Magic in batch writes the .mag, GDS and LEF from it), the LEF, ngspice bench decks and a behavioural Verilog-A view. The Verilog-A view and the decks come from the jinja2 templates under `sielay/templates/`, with every value taken from the request, the kit's typical model read from `$PDK_ROOT`, and the switches' on-resistance at tt in `sielay/data/switch_ron.csv` (written by `make characterisation`, which simulates each switch of the requests under `specs/`; a switch that the table lacks is simulated into the build folder).
 
 | cell | request | contains |
 |---|---|---|
@@ -13,7 +13,7 @@ sielay is a Python library of SKY130 analog layout primitives and of the audio-c
 
 ## Required tools
 
-Magic 8.3, netgen, ngspice 45, KLayout 0.30, OpenVAF and the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed with its reason in `signoff/pending`. The same list holds every part of the specification that is not built yet, and `.ci/run` prints it.
+Magic 8.3, netgen, ngspice 45, KLayout 0.30, OpenVAF and the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt` and sielay itself installed with pip (`python3 -m pip install .`, which reads `pyproject.toml`; the wheel is written by `tools/wheel_backend.py` with the standard library), and `signoff`, the sign-off command. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed with its reason in `signoff/pending`. The same list holds every part of the specification that is not built yet, and `.ci/run` prints it.
 
 ## Commands
 
@@ -22,7 +22,14 @@ On a fresh machine:
     make          # builds every view of the default specification
     make check    # runs the tests and signoff run on every configuration
 
-`make` writes only under `build/`. The netlists in `cells/` and the LEF views in `lef/` are committed copies of generated files, refreshed by `make update-views` before a commit; `make check` compares them with the fresh build.
+`make` writes only under `build/`. The netlists in `cells/`, the LEF views in `lef/`, the Verilog-A views in `veriloga/` and the bench decks in `benches/views/` are committed copies of generated files, refreshed by `make update-views` before a commit; `signoff run` compares them with the fresh build.
+
+A request from any path gets all five views with one command, here the three-unit ladder of 1.41 um units in `tests/cases/ladder.yaml`:
+
+    sielay-build --magic --build ladder tests/cases/ladder.yaml
+    make request REQUEST=tests/cases/ladder.yaml      # the same, into build/requests/ladder
+
+which writes `cells/ladder.spice`, `tcl/ladder.tcl`, `gds/ladder.gds`, `lef/ladder.lef`, `benches/ladder.sp` (the resistor ratio deck), `benches/ladder_model.sp` (the view against the cell) and `veriloga/ladder.va` under the build folder (doc/views.rst describes each view). Without `--magic` it stops before the GDS and the LEF. A request that the generator refuses, or a view value that is not a finite number, ends the command with one error line and writes nothing.
 
 `python3 doc/feedback_dac/plots.py` redraws the datasheet's result pictures from signoff's run folders. It needs matplotlib, listed in `doc/requirements.txt`, which the build and the tests do not use.
 
