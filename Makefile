@@ -3,7 +3,7 @@ CELLS := resistor_array switch_pair dac_element feedback_dac mim_array pnp_tile
 PRIMITIVES := resistor_array switch_pair mim_array pnp_tile
 CONFIGS := primitives dac
 
-.PHONY: all views osdi check test layout-check signoff update-views characterisation request clean
+.PHONY: all views osdi check test layout-check signoff update-views characterisation request study clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -41,6 +41,16 @@ update-views: views
 # the switches' on-resistance at tt that the views read, sielay/data/switch_ron.csv, refreshed here only
 characterisation:
 	$(PYTHON) -m sielay.characterise specs/*.yaml --run build/characterise
+
+# the least-area study of the feedback DAC and the grid beside it, outside CI: it needs optuna (pip install
+# .[study]) and matplotlib (doc/requirements.txt), and writes study/trials.csv, study/grid.csv, the sizes
+# sections of specs/feedback_dac.yaml and specs/dac_element.yaml and the study's datasheet pictures, after
+# which make characterisation and make update-views refresh the committed views
+study:
+	$(PYTHON) study/dac_study.py study
+	$(PYTHON) study/dac_study.py grid
+	$(PYTHON) study/dac_study.py winner
+	$(PYTHON) doc/feedback_dac/study_plots.py
 
 check: views osdi
 	$(MAKE) test

@@ -146,10 +146,77 @@ inner-node capacitance     by hand, ns  bench, ns difference
 100 fF on every inner node 27.54        27.25     -1.1 %
 ========================== ============ ========= ==========
 
+Least-area study
+----------------
+
+``make study`` runs ``study/dac_study.py``: an Optuna study with the constrained TPE sampler (seed 20261223, 200 trials asked four at a time) and, beside it, the exhaustive grid over the same 810 points, both with the same evaluation code. The study writes ``study/trials.csv`` and the grid ``study/grid.csv``; ``dac_study.py winner`` writes the least-area feasible trial's sizes into the generated sizes sections of ``specs/feedback_dac.yaml`` and ``specs/dac_element.yaml``, or the hand-chosen sizes where no trial is feasible.
+
+================ ===================================== ==================================================
+parameter        values                                note
+================ ===================================== ==================================================
+resistor width   0.35, 0.69, 1.41, 2.85, 5.73 um       the kit's list
+stripes per unit 2, 4, 6
+stripe pitch     width + 0.21 um                       the least the request accepts
+stripe length    3.2 MOhm per unit at tt, 27 C         507.2 um at 0.69 um and two stripes
+steering switch  12, 14, 16 um as 1, 2 or 4 fingers    12 um the least by design-review finding 11
+dump switch      0.42, 2 um
+columns per band 4, 5, 8                               ``per_band`` of the block spec
+================ ===================================== ==================================================
+
+A point is first drawn by the generator, whose placement gives its area; a point that the generator refuses is infeasible with the generator's words. A point whose area is not below the hand-sized block's 38,637 um^2 cannot be the winner and is not simulated ("not judged" in the tables). The rest are judged in this order, each stopping the trial when it fails:
+
+========================= ================================================================================== =============
+constraint                how                                                                                limit
+========================= ================================================================================== =============
+element sigma             the kit's body and head mismatch coefficients over sqrt(w l) and sqrt(w)           0.2 %
+unit current              DC on the schematic at tt, every element at data 1                                 445 to 492 nA
+switch error              the same DC deck, both data states, worst element, at the seven corners and at     0.1 %
+                          ss, 1.89 V, -40 C, res low
+settling                  ``benches/settling.sp`` on the schematic with every stripe as 16 kit segments, at  50 ns
+                          ss_hot and at the locked corner of the trial's largest switch error
+========================= ================================================================================== =============
+
+Every ngspice run has its own folder and one thread, and ends on ngspice's own iteration limits; a run that fails or prints a figure missing, twice, or not as a finite number makes its trial infeasible with that reason. The schematic carries three estimates of what extraction adds, each fitted once to the extraction of the hand-sized block (run H): the diffusion of every transistor, a 0.29 um strip beside each gate, halved where two steering fingers share it; 169.6 Ohm between each element's steering switches and outp or outn; and on each inner node 21.87 fF, scaled with the channel's width, plus 0.1829 fF per um of its metal4 drop (1.4 fF rms off the 30 extracted nodes).
+
+The hand-sized block through the study's evaluation (run K) against its extracted rows (run H):
+
+===================== ============================ ===================== ================================
+figure                study, schematic + estimates extracted             note
+===================== ============================ ===================== ================================
+switch error, 1.89 V  0.0900 % (0.0838 % without)  0.0900 %              the resistance was fitted here
+switch error, ss_cold 0.0778 %                     0.0778 %              not fitted; the same resistance
+settling, ss_hot      39.31 ns                     46.08 ns carried      39.04 ns extracted + 7.04 ns
+unit current, tt      468.8 nA                     469.0 nA
+===================== ============================ ===================== ================================
+
+The study's settling figure is 6.8 ns shorter than the one the row is held to: the estimates add 4.5 ns to the bare schematic, where extraction adds 11.3 ns. The study should have used the carried figure, extracted settling plus the 16-segment difference, or an estimate fitted to it; in the final runs no point below the hand-sized area reached the settling constraint, so it decided nothing there.
+
+.. image:: feedback_dac/study_area.png
+   :alt: area of each of the 200 trials against its number, on a log scale, with the hand-sized block's area
+
+.. image:: feedback_dac/study_switch.png
+   :alt: area against worst switch error of every simulated point
+
+=== ================================ ======== ========= ========= ===========================================
+run what                             points   ngspice   feasible  least feasible area
+=== ================================ ======== ========= ========= ===========================================
+G1  grid, before the generator       810      88        4         38,013 um^2: 0.69 um, 2 stripes, 14 um as
+    checks                                                        1 finger, 0.42 um dump, 5 columns per band
+S1  study, 48 trials, the same code  48       8         0         none; trial 16 at 37,663 um^2 missed the
+                                                                  switch error, 0.1027 %
+W1  sign-off of G1's best             1        signoff   0         DRC, LVS and LEF failed
+G2  grid                             810      16        0         none below 38,637 um^2
+S2  study, 200 trials                200      0         0         none below 38,637 um^2
+=== ================================ ======== ========= ========= ===========================================
+
+G1's best, 1.6 % under the hand-sized block, failed its sign-off (run W1): Magic found 56 metal3 spacing errors and 195 latch-up (LU.3) errors in the block and 13 LU.3 errors in the element, and LVS found the data ports shorted. The generator had drawn what it could not draw clean: with five columns per band, or one wide finger, a column's 15 (or 13) straps and drops at 0.9 um no longer fit its width, and a 14 um finger's diffusion lies 16.6 um from its tap. The generator now refuses both (``tests/test_generator_limits.py`` holds each limit, 12.36 um inside and 12.37 um past the latch-up one), and the same points became infeasible in G2 and S2. The sign-off confirmed the generator's area, 38,013 um^2 in both. A run of S1's code to 200 trials, stopped at trial 124 when W1 failed, had reached G1's best at trial 86.
+
+In G2 the only points under the hand-sized area that the generator draws are 12 um switches as two fingers with four columns per band (38,415 um^2), whose switch error at ss, 1.89 V, -40 C is 0.1046 %. No point is feasible below the hand-sized block, so its sizes stay; the sizes sections say so. S2 found none either, in 200 trials and no ngspice run, against the grid's 16 runs over 810 points: it never drew the one point that the grid simulated, so the study did not show that it comes within 2 % of the grid's best in a quarter of the grid's runs, both having no feasible point below the hand-sized area.
+
 CI budget
 ---------
 
-``.ci/run`` passed in 1,948 s (32.5 min) on 2 cores against 60 min (run A), 1,536 s of it the DAC configuration's spec check and 338 s its six faults. An elements run took 6 to 7 s there, and 16 s at ff_cold, where the dc sweep falls back to gmin stepping.
+``.ci/run`` passed in 2,186 s (36.4 min) on 2 cores against 60 min (run H), 1,611 s of it the DAC configuration's spec check and 406 s its six faults; in run A it had taken 1,948 s. An elements run took 6 to 7 s there, and 16 s at ff_cold, where the dc sweep falls back to gmin stepping.
 
 Runs
 ----
@@ -164,6 +231,13 @@ D   2026-12-23 8b5ee94 ``signoff sim signoff/dac.toml settling``
 E   2026-12-22 fe70259 ``signoff sim`` of the settling deck on the extracted netlist with its wire resistance kept
 F   2026-12-23 f4c0c5e a scratch copy of ``benches/settling.sp`` with the first edge 400 ns after the start
 G   2026-12-23 b363866 the elements testbench on copies of run A's folders with the named nets joined, and the pin-to-terminal resistance of each net of the extraction, reduced with numpy
+H   2026-12-23 da09821 ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone under ``taskset -c 0,1``
+K   2026-12-23 this    ``Evaluator.evaluate`` of ``study/dac_study.py`` on the hand-sized point (0.69 um, 2 stripes, 14 um as 2 fingers, 2 um dump, 4 columns), with the stripe at the study's 507.2 um
+G1  2026-12-23 none    ``python3 study/dac_study.py grid`` on the work tree before the generator checks, not committed
+S1  2026-12-23 none    ``python3 study/dac_study.py study`` with 48 trials on the same work tree
+W1  2026-12-23 none    ``signoff run signoff/dac.toml`` on a scratch copy with G1's best written by ``dac_study.py winner``, ``make characterisation`` and ``make update-views``
+G2  2026-12-23 this    ``python3 study/dac_study.py grid``, which wrote ``study/grid.csv``
+S2  2026-12-23 this    ``python3 study/dac_study.py study``, which wrote ``study/trials.csv``
 === ========== ======= ===========================================================================================
 
 Runs F and G used scratch copies that are not committed. The settling deck's working lines are the same in every commit named. ``python3 doc/feedback_dac/plots.py`` redraws the result pictures from the folders of runs A and D, and needs matplotlib (``doc/requirements.txt``).

@@ -93,11 +93,12 @@ Tests
 Runs
 ----
 
-=== ========== ================================================================================================
-run date       what was run
-=== ========== ================================================================================================
-V1  2026-12-23 ``signoff run signoff/primitives.toml`` on the work tree of the commit that adds this page
-V2  2026-12-23 ``signoff run signoff/dac.toml`` on the same work tree
-=== ========== ================================================================================================
+=== ========== ======= =====================================================================================
+run date       commit  what was run
+=== ========== ======= =====================================================================================
+V1  2026-12-23 da09821 ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone under ``taskset -c 0,1``, whose
+                       ``signoff run signoff/primitives.toml`` gave the primitives' rows
+V2  2026-12-23 da09821 the same run's ``signoff run signoff/dac.toml``, which gave the blocks' rows
+=== ========== ======= =====================================================================================
 
 The 9.49 fF of a lone kit capacitor and the split of the ta plate's extracted capacitance were read off Magic extractions of a scratch cell and of the built array, which are not committed.

@@ -1,14 +1,13 @@
 import re
 from dataclasses import dataclass
 
-from sielay import dac_element, resistor_array, rows
+from sielay import dac_element, kit, resistor_array, rows
 from sielay.drawing import Box, Drawing, LayoutError
 from sielay.mos import Mos
 
 GLOBAL = ("outp", "outn", "vrefp", "vrefm", "vcm", "vdd", "vss")
 LOCAL = ("gp", "gn", "en", "d", "db")
 INNER = ("np", "nm")
-PER_BAND = 4
 ROW_GAP = 1.2
 PITCH = 0.90
 FIRST_PLACE = 0.6
@@ -54,7 +53,7 @@ def element_devices(spec, row, element):
 
 def bands(spec):
     elements = list(range(spec.elements))
-    return [elements[start:start + PER_BAND] for start in range(0, len(elements), PER_BAND)]
+    return [elements[start:start + spec.per_band] for start in range(0, len(elements), spec.per_band)]
 
 
 def netlist_lines(spec):
@@ -73,6 +72,8 @@ class Layout:
     array: resistor_array.ArrayPlan
     zones: dict
     band_boxes: list
+    # length of each inner node's metal4 drop from its band to the array's channel, in um
+    drops: dict
 
 
 def zone_width(spec):
@@ -107,7 +108,8 @@ def tie_to_metal4(drawing, segment, x):
 def draw(spec):
     drawing = Drawing(spec.cell)
     request = spec.resistors
-    if spec.elements > 4 * PER_BAND:
+    per_band = spec.per_band
+    if len(bands(spec)) > per_band:
         raise LayoutError(f"{spec.cell}: the drops of {spec.elements} elements do not fit under one array")
 
     # resistor array, stripes from y = 0 up
@@ -121,13 +123,20 @@ def draw(spec):
     for band in bands(spec):
         for slot, element in enumerate(band):
             zones[element] = left + slot * width
-    straps_left = left + min(PER_BAND, spec.elements) * width
+    # each column holds its band's metal4 drops and its own straps on met3; the last of them must keep the
+    # metal3 spacing to the first of the next column
+    spots = places(0.0, 2 * per_band + len(LOCAL))
+    if spots[-1] + rows.STRAP + kit.MET3_SPACE > width + spots[0] + kit.GRID / 2:
+        raise LayoutError(f"{spec.cell}: the {len(spots)} straps and drops of a column in bands of {per_band} need "
+                          f"{spots[-1] - spots[0] + rows.STRAP + kit.MET3_SPACE:.2f} um, the column is {width:.2f} um wide")
+    straps_left = left + min(per_band, spec.elements) * width
     if straps_left + len(("outp", "outn", "vcm", "vdd", "vss")) * PITCH > ring.x2:
-        raise LayoutError(f"{spec.cell}: {PER_BAND} element columns of {width:.2f} um are wider than the array")
+        raise LayoutError(f"{spec.cell}: {per_band} element columns of {width:.2f} um are wider than the array")
 
     segments = [rows.Segment("vss", "metal1", ring.y1 + resistor_array.RING / 2, ring.x1, ring.x2, resistor_array.RING)]
     top = ring.y1 - ROW_GAP
     band_boxes = []
+    drops = {}
     for number, band in enumerate(bands(spec)):
         band_segments = []
         band_top = top
@@ -145,9 +154,9 @@ def draw(spec):
 
         # local straps and the metal4 drops of the inner nodes, each element in its own column
         for element in band:
-            spots = places(zones[element], 2 * PER_BAND + len(LOCAL))
+            spots = places(zones[element], 2 * per_band + len(LOCAL))
             for index, net in enumerate(LOCAL):
-                box = rows.strap(drawing, band_segments, own(net, element), spots[2 * PER_BAND + index])
+                box = rows.strap(drawing, band_segments, own(net, element), spots[2 * per_band + index])
                 if box is None:
                     raise LayoutError(f"{spec.cell}: {own(net, element)} has fewer than two segments")
                 if net in ("d", "en"):
@@ -160,6 +169,7 @@ def draw(spec):
                 tie_to_metal4(drawing, low, x)
                 tie_to_metal4(drawing, high, x)
                 drawing.paint("metal4", Box(x - PATCH / 2, low.y, x + PATCH / 2, high.y))
+                drops[name] = high.y - low.y
 
     # block straps of the shared nets, right of the element columns
     x = straps_left + rows.STRAP / 2
@@ -178,4 +188,4 @@ def draw(spec):
     if missing:
         raise LayoutError(f"{spec.cell}: no label carries the ports {sorted(missing)}")
     drawing.labels.sort(key=lambda label: order.index(label.text) if label.port else len(order))
-    return Layout(drawing, array, zones, band_boxes)
+    return Layout(drawing, array, zones, band_boxes, drops)

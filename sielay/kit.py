@@ -6,6 +6,12 @@ XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 # poly.2, the least space between two stripes
 POLY_SPACE = 0.21
 
+# latch-up: every diffusion lies closer than this to a tap of its well or substrate (LU.2, LU.3), in um
+LATCHUP_TAP = 15.0
+
+# least metal3 spacing (met3.2), in um
+MET3_SPACE = 0.3
+
 GRID = 0.005
 
 # least drawn width and length per MOS device

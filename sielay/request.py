@@ -23,7 +23,7 @@ SWITCH_KEYS = ("device", "w", "l", "fingers")
 SWITCH_OPTIONAL = ("dummies",)
 DEVICE_KEYS = ("device", "w", "l")
 ELEMENT_KEYS = ("block", "kit", "cell", "resistors", "steering", "dump", "logic_n", "logic_p")
-DAC_KEYS = ("block", "kit", "cell", "elements", "resistors", "steering", "dump", "logic_n", "logic_p")
+DAC_KEYS = ("block", "kit", "cell", "elements", "per_band", "resistors", "steering", "dump", "logic_n", "logic_p")
 DAC_RESISTOR_KEYS = ("width", "stripe_length", "stripes_per_unit", "stripe_pitch", "dummies", "units")
 DAC_RESISTOR_OPTIONAL = ("lengths",)
 REFERENCES = ("vrefp", "vrefm")
@@ -103,6 +103,7 @@ class FeedbackDacSpec:
     cell: str
     kit: str
     elements: int
+    per_band: int
     names: tuple[str, str]
     resistors: ResistorArrayRequest
     steering: SwitchPairRequest
@@ -243,6 +244,12 @@ def _feedback_dac(source, data):
     kit_name = _kit(source, data["kit"])
     cell = _name(source, "cell", data["cell"])
     elements = _count(source, "elements", data["elements"], least=1)
+    # element columns side by side in one band under the array; each band's inner nodes rise on their own
+    # metal4 places, of which a band column has 2 per band, so the bands may number at most per_band
+    per_band = _count(source, "per_band", data["per_band"], least=1)
+    if -(-elements // per_band) > per_band:
+        _fail(source, "per_band", f"{elements} elements in bands of {per_band} make {-(-elements // per_band)} bands, "
+              f"more than the {per_band} that the columns' metal4 places allow")
 
     # the array: one unit per element and reference, placed in common-centroid order
     resistors = data["resistors"]
@@ -278,6 +285,7 @@ def _feedback_dac(source, data):
         cell=cell,
         kit=kit_name,
         elements=elements,
+        per_band=per_band,
         names=names,
         resistors=array_request,
         steering=_switch_pair(source, data["steering"], "steering", f"{cell}_steering", kit_name),

@@ -1,6 +1,7 @@
 from dataclasses import dataclass, field
 
-from sielay.drawing import Box, snap
+from sielay import kit
+from sielay.drawing import Box, LayoutError, snap
 from sielay.mos import Mos, pad_half_width
 
 TRACK = 0.32
@@ -85,6 +86,12 @@ def draw_row(drawing, devices, bottom, tap_net, column_order=None, gate_order=No
     lines = {net: snap(pad_top + FIRST_LINE + index * PITCH) for index, net in enumerate(gates)}
     top_line = max(lines.values()) if lines else pad_top
     tap_y = snap(top_line + 0.2 + PITCH)
+    # the diffusion's far edge is its lower one, under the gate lines and the tap above them
+    reach = tap_y - TAP / 2 - bottom
+    if reach >= kit.LATCHUP_TAP - kit.GRID / 2:
+        widest = max(device.w for device in devices)
+        raise LayoutError(f"the row's diffusion reaches {reach:.2f} um from its tap, where latch-up asks under "
+                          f"{kit.LATCHUP_TAP:g} um; its widest finger is {widest:g} um")
     plan = RowPlan(devices, bottom, tracks, lines, tap_y, tap_net)
     spans = {}
 

@@ -31,6 +31,8 @@ A request from any path gets all five views with one command, here the three-uni
 
 which writes `cells/ladder.spice`, `tcl/ladder.tcl`, `gds/ladder.gds`, `lef/ladder.lef`, `benches/ladder.sp` (the resistor ratio deck), `benches/ladder_model.sp` (the view against the cell) and `veriloga/ladder.va` under the build folder (doc/views.rst describes each view). Without `--magic` it stops before the GDS and the LEF. A request that the generator refuses, or a view value that is not a finite number, ends the command with one error line and writes nothing.
 
+`make study` runs the least-area study of the feedback DAC and its grid (outside CI; it needs the `study` extra, `python3 -m pip install .[study]`, and matplotlib) and writes `study/trials.csv`, `study/grid.csv` and the sizes sections of the DAC's and the element's specs.
+
 `python3 doc/feedback_dac/plots.py` redraws the datasheet's result pictures from signoff's run folders. It needs matplotlib, listed in `doc/requirements.txt`, which the build and the tests do not use.
 
 `.ci/run` installs what these need, runs `make check` and fails when the build leaves the work tree changed.
