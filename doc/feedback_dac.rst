@@ -232,12 +232,12 @@ E   2026-12-22 fe70259 ``signoff sim`` of the settling deck on the extracted net
 F   2026-12-23 f4c0c5e a scratch copy of ``benches/settling.sp`` with the first edge 400 ns after the start
 G   2026-12-23 b363866 the elements testbench on copies of run A's folders with the named nets joined, and the pin-to-terminal resistance of each net of the extraction, reduced with numpy
 H   2026-12-23 da09821 ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone under ``taskset -c 0,1``
-K   2026-12-23 this    ``Evaluator.evaluate`` of ``study/dac_study.py`` on the hand-sized point (0.69 um, 2 stripes, 14 um as 2 fingers, 2 um dump, 4 columns), with the stripe at the study's 507.2 um
+K   2026-12-23 b000b65 ``Evaluator.evaluate`` of ``study/dac_study.py`` on the hand-sized point (0.69 um, 2 stripes, 14 um as 2 fingers, 2 um dump, 4 columns), with the stripe at the study's 507.2 um
 G1  2026-12-23 none    ``python3 study/dac_study.py grid`` on the work tree before the generator checks, not committed
 S1  2026-12-23 none    ``python3 study/dac_study.py study`` with 48 trials on the same work tree
 W1  2026-12-23 none    ``signoff run signoff/dac.toml`` on a scratch copy with G1's best written by ``dac_study.py winner``, ``make characterisation`` and ``make update-views``
-G2  2026-12-23 this    ``python3 study/dac_study.py grid``, which wrote ``study/grid.csv``
-S2  2026-12-23 this    ``python3 study/dac_study.py study``, which wrote ``study/trials.csv``
+G2  2026-12-23 b000b65 ``python3 study/dac_study.py grid``, which wrote ``study/grid.csv``
+S2  2026-12-23 b000b65 ``python3 study/dac_study.py study``, which wrote ``study/trials.csv``
 === ========== ======= ===========================================================================================
 
 Runs F and G used scratch copies that are not committed. The settling deck's working lines are the same in every commit named. ``python3 doc/feedback_dac/plots.py`` redraws the result pictures from the folders of runs A and D, and needs matplotlib (``doc/requirements.txt``).

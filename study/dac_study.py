@@ -43,7 +43,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import settling  # noqa: E402  (benches/settling.py, the settling row's own judge)
-from sielay import feedback_dac, kit, kitmodel  # noqa: E402
+from sielay import corners, feedback_dac, kit, kitmodel  # noqa: E402
 from sielay import request as requests  # noqa: E402
 from sielay.drawing import TEMPLATES, LayoutError  # noqa: E402
 
@@ -74,22 +74,11 @@ SPACE = {
     "per_band": (4, 5, 8),
 }
 
-# name: process, vdd, temp, res, cap; the seven locked corners and the slow part at the highest supply
-CORNERS = {
-    "tt": ("tt", 1.8, 27, "typical", "typical"),
-    "tt_cold": ("tt", 1.8, -40, "typical", "typical"),
-    "tt_hot": ("tt", 1.8, 85, "typical", "typical"),
-    "ss_cold": ("ss", 1.71, -40, "low", "high"),
-    "ss_hot": ("ss", 1.71, 85, "high", "high"),
-    "ff_cold": ("ff", 1.89, -40, "high", "low"),
-    "ff_hot": ("ff", 1.89, 85, "low", "low"),
-    "ss_cold_1v89": ("ss", 1.89, -40, "low", "high"),
-}
-LOCKED = tuple(name for name in CORNERS if name != "ss_cold_1v89")
+CORNERS = {**corners.CORNERS, **corners.SLOW_HIGH_SUPPLY}
+LOCKED = corners.LOCKED
 SETTLING_FIXED = "ss_hot"
 
-# settling: every resistor stripe split into this many kit segments
-PIECES = 16
+PIECES = corners.PIECES
 
 # wiring capacitance of each inner node, fitted once to the extraction of the hand-sized block (signoff
 # run signoff/dac.toml at commit da09821, the pieces of each net joined): 21.87 fF + 0.1829 fF/um of
@@ -222,23 +211,10 @@ def netlist(spec, wiring):
 
 
 def split(text, names, elements, stripes):
-    """Every unit's stripes as PIECES kit segments in series; the dummies, both ends on vss, stay whole."""
-    count = 0
-    units = "|".join(names)
-
-    def replace(match):
-        nonlocal count
-        name, start, end, body, model, length = match.groups()
-        count += 1
-        nodes = [start, *(f"{name}_s{index}" for index in range(1, PIECES)), end]
-        return "\n".join(f"{name}_{index} {nodes[index]} {nodes[index + 1]} {body} {model} l={float(length) / PIECES:.6g}"
-                         for index in range(PIECES))
-
-    text = re.sub(rf"(?m)^(XR(?:{units})_\d+_\d+) (\S+) (\S+) (\S+) (sky130_fd_pr__res_xhigh_po_\S+) l=(\S+)$", replace, text)
-    expected = len(names) * elements * stripes
-    if count != expected:
-        raise StudyError(f"split {count} resistor stripes, where the units hold {expected}")
-    return text
+    try:
+        return corners.split(text, names, elements, stripes)
+    except corners.CornerError as error:
+        raise StudyError(str(error)) from None
 
 
 # decks
@@ -246,21 +222,10 @@ def split(text, names, elements, stripes):
 def models(corner):
     """The kit's section for the corner, with the passive corner swapped in as signoff does."""
     process, _, _, res, cap = CORNERS[corner]
-    combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-    text = (combined / "sky130.lib.spice").read_text()
-    found = re.search(rf"(?ms)^\.lib {process}\s*$(.*?)^\.endl", text)
-    if not found:
-        raise StudyError(f"the kit's library has no section {process}")
-    lines = []
-    for line in found[1].split("\n"):
-        if line.startswith(".include "):
-            line = f".include {combined / line.split()[1]}"
-        if line.startswith(".") and res != "typical":
-            line = line.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
-            line = line.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
-        if line.startswith("."):
-            lines.append(line)
-    return lines
+    try:
+        return corners.models(process, res, cap)
+    except corners.CornerError as error:
+        raise StudyError(str(error)) from None
 
 
 SWITCH_BODY = """

@@ -282,3 +282,14 @@ def test_wire_resistance_against_the_extraction():
     # resistance brings the schematic's ss_cold figure to within 0.00001 % of the extracted one
     assert 100 * study.WIRE_OHM * 275.6e-9 / 0.75 == pytest.approx(0.0900039 - 0.0837701, rel=1e-6)
     assert 0.0716226 + 100 * study.WIRE_OHM * 275.6e-9 / 0.75 == pytest.approx(0.077848, abs=1e-5)
+
+
+def test_corner_sections():
+    from sielay import corners
+    typical = corners.models("tt", "typical", "typical")
+    slow = corners.models("ss", "low", "high")
+    assert any(line.endswith("parameters_res_nom.spice") for line in typical)
+    assert any(line.endswith("parameters_res_low.spice") for line in slow)
+    assert any(line.endswith("parameters_cap_high.spice") for line in slow)
+    with pytest.raises(corners.CornerError, match="the kit's library has no section nokit"):
+        corners.models("nokit", "typical", "typical")

@@ -7,22 +7,14 @@ from pathlib import Path
 
 root = Path(__file__).resolve().parents[2]
 build = root / "build" / "settling"
-kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+sys.path.insert(0, str(root))
 sys.path.insert(0, str(root / "benches"))
 import settling  # noqa: E402
+from sielay.corners import CORNERS, PIECES, CornerError, models  # noqa: E402
+from sielay.corners import split as segments  # noqa: E402
 
-# name: process, vdd, temp, res, cap
-corners = {
-    "tt": ("tt", 1.8, 27, "typical", "typical"),
-    "tt_cold": ("tt", 1.8, -40, "typical", "typical"),
-    "tt_hot": ("tt", 1.8, 85, "typical", "typical"),
-    "ss_cold": ("ss", 1.71, -40, "low", "high"),
-    "ss_hot": ("ss", 1.71, 85, "high", "high"),
-    "ff_cold": ("ff", 1.89, -40, "high", "low"),
-    "ff_hot": ("ff", 1.89, 85, "low", "low"),
-}
-
-pieces = 16
+corners = CORNERS
+pieces = PIECES
 segments_limit_ns = 5
 hand_share = 0.2
 
@@ -32,22 +24,6 @@ input_resistor, integrating_capacitor = 200e3, 4e-12
 unit_resistor = 3.2e6
 reference = 0.75
 toggled, held_on, held_off = 2, 6, 7
-
-
-def models(process, res, cap):
-    """The kit's section for the process, with the passive corner swapped in as signoff does."""
-    text = (kit / "sky130.lib.spice").read_text()
-    section = re.search(rf"(?ms)^\.lib {process}\s*$(.*?)^\.endl", text)[1]
-    lines = []
-    for line in section.split("\n"):
-        if line.startswith(".include "):
-            line = f".include {kit / line.split()[1]}"
-        if line.startswith(".") and res != "typical":
-            line = line.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
-            line = line.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
-        if line.startswith("."):
-            lines.append(line)
-    return lines
 
 
 def deck(corner, cells, maximum_step=None):
@@ -83,23 +59,11 @@ def run(name, text):
 # 16-segment resistors
 
 def split(text):
-    """Every resistor stripe of the schematic as 16 kit segments in series."""
-    count = 0
-
-    def replace(match):
-        nonlocal count
-        name, start, end, body, model, length = match.groups()
-        if start == end:
-            return match[0]
-        count += 1
-        nodes = [start, *(f"{name}_s{index}" for index in range(1, pieces)), end]
-        return "\n".join(f"{name}_{index} {nodes[index]} {nodes[index + 1]} {body} {model} l={float(length) / pieces:g}"
-                         for index in range(pieces))
-
-    text = re.sub(r"(?m)^(XR\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__res_xhigh_po_0p69) l=(\S+)$", replace, text)
-    if count != 60:
-        sys.exit(f"split {count} resistor stripes of feedback_dac, where it holds 60")
-    return text
+    """Every resistor stripe of the schematic as 16 kit segments."""
+    try:
+        return segments(text, ("rp", "rm"), 15, 2)
+    except CornerError as error:
+        sys.exit(str(error))
 
 
 def compare_segments(names):
