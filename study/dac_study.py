@@ -3,12 +3,13 @@
 Optuna's constrained TPE sampler and an exhaustive grid search the same discrete space of resistor width,
 stripes per unit, steering switch width and fingers, dump switch width and element columns per band.
 Every point is a spec that sielay's generator must accept; its area is the generator's own placement,
-and its constraints come from batch ngspice on its schematic netlist with an estimate of the wiring
-capacitance of the inner nodes:
+and its constraints come from batch ngspice on its schematic netlist with estimates of what extraction
+adds (the transistors' diffusion, the wire resistance of each element's outputs and the wiring
+capacitance of the inner nodes):
 
 - switch error at most 0.1 % at the seven locked corners and at ss, 1.89 V, -40 C, res low;
-- settling at most 50 ns at ss_hot and at the corner of the trial's largest switch error, with the
-  resistors of the two toggled elements split into 16 kit segments;
+- settling at most 50 ns at ss_hot and at the locked corner of the trial's largest switch error, with
+  every resistor stripe split into 16 kit segments;
 - unit current from 445 nA to 492 nA at tt;
 - element sigma at most 0.2 % from the kit's mismatch coefficients.
 
@@ -89,7 +90,7 @@ DROP_FF_PER_UM = 0.1829
 
 # wire resistance between each element's steering switches and the block's outp and outn, from the same
 # extraction: switch_error_ss_1v89 reads 0.0900039 % extracted and 0.0837701 % on the schematic with this
-# study's deck, 46.75 uV more across the switch path at the 275.6 nA that one side carries there, which is
+# study's deck on the bare schematic, 46.75 uV more across the switch path at the 275.6 nA that one side carries there, which is
 # 169.6 Ohm in series with each element's output; at ss_cold (1.71 V) the same resistance turns the
 # schematic's 0.0716226 % into 0.0778488 %, against 0.077848 % extracted
 WIRE_OHM = 0.0062338e-2 * 0.75 / 275.6e-9
