@@ -29,8 +29,8 @@ COLUMNS = ("device", "finger_w", "l", "vdd", "temp", "ron_ohm")
 # drain to source while on
 DROP = 1e-3
 
-# an op run of one device is done in well under a second; this only ends a hung ngspice
-TIMEOUT = 300
+# ngspice's own iteration limits, counts that end an operating point that does not converge
+ITERATION_LIMITS = ".option itl1=200 itl2=100"
 
 RESULT = re.compile(r"^ron_ohm\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
@@ -47,6 +47,7 @@ def deck(device, finger_w, l, library):
     return f"""on-resistance of one {device} finger, w={finger_w:g} l={l:g}
 .lib {library} tt
 .temp {kit.TYPICAL_TEMP:g}
+{ITERATION_LIMITS}
 xm d g s b {kit.model_name(device)} w={finger_w:g} l={l:g}
 vs s 0 {source:g}
 vd d 0 {source - DROP:g}
@@ -72,11 +73,9 @@ def simulate(device, finger_w, l, folder, library=None):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT, env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+                                env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     except FileNotFoundError:
         raise CharacterisationError("ngspice is not on PATH, so the switch cannot be characterised") from None
-    except subprocess.TimeoutExpired:
-        raise CharacterisationError(f"{path}: ngspice did not finish in {TIMEOUT} s") from None
     found = RESULT.findall(result.stdout)
     if result.returncode != 0 or len(found) != 1 or re.search(r"(?i)\berror\b", result.stdout + result.stderr):
         tail = "\n".join((result.stdout + result.stderr).strip().splitlines()[-8:])

@@ -7,9 +7,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-# a hung Magic is ended here; the feedback DAC, the largest cell, takes about a minute
-TIMEOUT = 900
-
 
 class MagicError(RuntimeError):
     pass
@@ -39,11 +36,9 @@ def run(cell, build, source):
     folder.mkdir(parents=True)
     log = folder / "magic.log"
     with open(script) as commands, open(log, "w") as out:
-        try:
-            result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile())], stdin=commands,
-                                    stdout=out, stderr=subprocess.STDOUT, cwd=folder, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise MagicError(f"{cell}: Magic did not finish in {TIMEOUT} s; its log is {log}") from None
+        # the script ends with quit, so Magic stops at its end
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile())], stdin=commands,
+                                stdout=out, stderr=subprocess.STDOUT, cwd=folder)
     gds, lef = folder / f"{cell}.gds", folder / f"{cell}.lef"
     if result.returncode != 0 or not (gds.is_file() and gds.stat().st_size and lef.is_file() and lef.stat().st_size):
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-20:])
