@@ -1,7 +1,7 @@
 PYTHON ?= python3
-CELLS := resistor_array switch_pair dac_element feedback_dac mim_array pnp_tile
+CELLS := resistor_array switch_pair dac_element feedback_dac mim_array pnp_tile attenuator
 PRIMITIVES := resistor_array switch_pair mim_array pnp_tile
-CONFIGS := primitives dac
+CONFIGS := primitives dac attenuator
 
 .PHONY: all views osdi check test layout-check signoff update-views characterisation request study clean
 .DELETE_ON_ERROR:
@@ -58,7 +58,7 @@ check: views osdi
 	$(MAKE) signoff
 
 # the project's own check of dummies, ring and array order, which extraction cannot see
-LAYOUT_CHECKED := resistor_array feedback_dac mim_array pnp_tile
+LAYOUT_CHECKED := resistor_array feedback_dac mim_array pnp_tile attenuator
 
 # every cell is checked even when one fails
 layout-check: $(LAYOUT_CHECKED:%=build/gds/%.gds)

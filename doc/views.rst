@@ -40,11 +40,13 @@ pnp tile       ``unit_count``, ``group_count``, and ``is`` to ``tnf2``    the ti
                                                                           the Gummel-Poon DC entries of the device's model card
 dac_element,   the resistor array's and the switch pair's, ``rdump``      the same, at the block's resistor and switch sizes
 feedback_dac
+attenuator     the resistor array's per segment and side, ``finger`` and  the same at each segment's own stripe length; one tap
+               ``base``                                                   switch finger's on-resistance and the base finger count
 ============== ========================================================== ===========================================================
 
 The switches' on-resistance comes from a characterisation run, not from the model's equations: ``make characterisation`` runs ``python3 -m sielay.characterise specs/*.yaml``, one ngspice run of one finger per switch size of the requests under ``specs/``, and writes ``sielay/data/switch_ron.csv``. A size that the table lacks is simulated in the same way into ``FOLDER/characterise`` when a view is written. ngspice 45 applies the kit's reshead temperature coefficients to the heads but not the resbody coefficients to the body, whose value depends on its own voltage; the resistor views do the same.
 
-What the views leave out: the resistors' voltage coefficients and substrate capacitance, the MiM array's wiring capacitance, the switches' change of on-resistance with voltage, corner and temperature, the pnp's series resistances and junction capacitances, and every device's mismatch. The gate drive of the blocks is a threshold at half the supply.
+What the views leave out: the resistors' voltage coefficients and substrate capacitance, the MiM array's wiring capacitance, the switches' change of on-resistance with voltage, corner and temperature, the pnp's series resistances and junction capacitances, and every device's mismatch. The gate drive of the blocks is a threshold at half the supply. The attenuator's view leaves out the string beyond the selected tap and the off switches.
 
 Bench decks
 -----------
@@ -63,9 +65,11 @@ switch pair    both switches on, source 0.9 V, 1 mV across each                 
 pnp tile       1 uA into each emitter, base and collector at 0 V                   ``dvbe_mv``, ``ptat_error_pct``
 dac_element    data high and enabled, outputs at 0.9 V, against the view           ``model_error_pct``
 feedback_dac   code 9 of 15, every element enabled, against the view               ``model_error_pct``
+attenuator     step 5, trim word 3, 0.6 V differential at the inputs, outputs at   ``model_error_pct``
+               0.9 V, against the view
 ============== =================================================================== ===========================
 
-Each primitive's ``_model`` deck puts the cell and its compiled view side by side at the bench's own point and prints ``model_error_pct``. ``signoff/primitives.toml`` runs the four primitive decks at the seven corners and the four ``_model`` decks at tt; ``signoff/dac.toml`` runs the two block decks at tt.
+Each primitive's ``_model`` deck puts the cell and its compiled view side by side at the bench's own point and prints ``model_error_pct``. ``signoff/primitives.toml`` runs the four primitive decks at the seven corners and the four ``_model`` decks at tt; ``signoff/dac.toml`` runs the two block decks at tt, and ``signoff/attenuator.toml`` the attenuator's.
 
 Agreement with the extracted cells
 ----------------------------------

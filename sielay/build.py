@@ -5,11 +5,11 @@ from pathlib import Path
 
 from sielay import request as requests
 from sielay import characterise, kitmodel, magic, views
-from sielay import dac_element, feedback_dac, mim_array, pnp_tile, resistor_array, rows, switch_pair
+from sielay import attenuator, dac_element, feedback_dac, mim_array, pnp_tile, resistor_array, rows, switch_pair
 from sielay.drawing import TEMPLATES, Box, Drawing, LayoutError
 
 
-def resistor_array_cell(spec):
+def resistor_array_cell(spec, folder):
     drawing = Drawing(spec.cell)
     resistor_array.draw(drawing, spec)
     ports = list(spec.ports) + ["vss"]
@@ -25,7 +25,7 @@ def label_segments(drawing, plan, ports):
             labelled.add(segment.net)
 
 
-def switch_pair_cell(spec):
+def switch_pair_cell(spec, folder):
     drawing = Drawing(spec.cell)
     device = switch_pair.device(spec, "pair")
     (device,) = rows.place([device], 0.0)
@@ -34,23 +34,31 @@ def switch_pair_cell(spec):
     return drawing, list(switch_pair.PORTS), device.netlist_lines("vdd")
 
 
-def dac_element_cell(spec):
+def dac_element_cell(spec, folder):
     drawing, _ = dac_element.draw(spec)
     return drawing, list(dac_element.PORTS), dac_element.netlist_lines(spec)
 
 
-def feedback_dac_cell(spec):
+def feedback_dac_cell(spec, folder):
     layout = feedback_dac.draw(spec)
     return layout.drawing, feedback_dac.ports(spec.elements), feedback_dac.netlist_lines(spec)
 
 
-def mim_array_cell(spec):
+def mim_array_cell(spec, folder):
     drawing = Drawing(spec.cell)
     mim_array.draw(drawing, spec)
     return drawing, mim_array.ports(spec), mim_array.netlist_lines(spec)
 
 
+def attenuator_cell(spec, folder):
+    switch = spec.tap_switch
+    ron, _ = characterise.finger_ron(switch.device, switch.finger_w, switch.l, folder)
+    layout = attenuator.draw(spec, ron)
+    return layout.drawing, attenuator.ports(spec), attenuator.netlist_lines(spec, ron)
+
+
 BUILDERS = {
+    requests.AttenuatorSpec: attenuator_cell,
     requests.FeedbackDacSpec: feedback_dac_cell,
     requests.ElementSpec: dac_element_cell,
     requests.SwitchPairRequest: switch_pair_cell,
@@ -88,7 +96,7 @@ def main(argv=None):
     try:
         for path in args.specs:
             spec = requests.load(path)
-            drawing, ports, lines = builder(spec)(spec)
+            drawing, ports, lines = builder(spec)(spec, args.build / "characterise")
             made = views.make(spec, ports, path.as_posix(), args.build / "characterise", templates=args.templates)
             results.append((path, spec, drawing, ports, lines, made))
     except (requests.RequestError, LayoutError, views.ViewError, kitmodel.ModelError,

@@ -152,6 +152,9 @@ def switches(spec):
         return [(spec.device, spec.finger_w, spec.l)]
     if isinstance(spec, (requests.ElementSpec, requests.FeedbackDacSpec)):
         return [(spec.steering.device, spec.steering.finger_w, spec.steering.l), (spec.dump.device, spec.dump.w, spec.dump.l)]
+    if isinstance(spec, requests.AttenuatorSpec):
+        switch = spec.tap_switch
+        return [(switch.device, switch.finger_w, switch.l)]
     return []
 
 

@@ -3,6 +3,9 @@ KIT = "sky130"
 # res_xhigh_po widths that the kit models and Magic's generators draw
 XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 
+# the least stripe length that Magic's res_xhigh_po generators draw, in um
+XHIGH_PO_LEAST_LENGTH = 0.5
+
 # poly.2, the least space between two stripes
 POLY_SPACE = 0.21
 

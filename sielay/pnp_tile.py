@@ -143,5 +143,5 @@ def draw(request):
     return drawing
 
 
-def cell(request):
+def cell(request, folder=None):
     return draw(request), list(request.ports), netlist_lines(request)

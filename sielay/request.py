@@ -26,6 +26,9 @@ ELEMENT_KEYS = ("block", "kit", "cell", "resistors", "steering", "dump", "logic_
 DAC_KEYS = ("block", "kit", "cell", "elements", "per_band", "resistors", "steering", "dump", "logic_n", "logic_p")
 DAC_RESISTOR_KEYS = ("width", "stripe_length", "stripes_per_unit", "stripe_pitch", "dummies", "units")
 DAC_RESISTOR_OPTIONAL = ("lengths",)
+ATTENUATOR_KEYS = ("block", "kit", "cell", "r0", "step_db", "steps", "resistors", "tap_switch", "logic_n", "logic_p")
+ATTENUATOR_RESISTOR_KEYS = ("width", "stripe_length", "stripes_per_unit", "stripe_pitch", "dummies")
+TAP_SWITCH_KEYS = ("device", "finger_w", "l", "base_fingers", "trim_bits", "dummies")
 REFERENCES = ("vrefp", "vrefm")
 
 
@@ -110,6 +113,40 @@ class FeedbackDacSpec:
     dump: Device
     logic_n: Device
     logic_p: Device
+
+
+@dataclass(frozen=True)
+class TapSwitch:
+    device: str
+    finger_w: float
+    l: float
+    base_fingers: int
+    trim_bits: int
+    dummies: int
+
+    @property
+    def trim_fingers(self):
+        return tuple(2 ** bit for bit in range(self.trim_bits))
+
+
+@dataclass(frozen=True)
+class AttenuatorSpec:
+    """Per side a string from the input with a tap every step_db; resistors holds the array with every unit at
+    the dummies' stripe length, and sielay.attenuator sets each unit's own length."""
+
+    cell: str
+    kit: str
+    r0: float
+    step_db: float
+    steps: int
+    resistors: ResistorArrayRequest
+    tap_switch: TapSwitch
+    logic_n: Device
+    logic_p: Device
+
+    @property
+    def step_bits(self):
+        return max(1, self.steps.bit_length())
 
 
 def interleaved(count):
@@ -201,7 +238,7 @@ def parse(data, source):
         raise RequestError(f"{source}: the request must be a mapping")
 
     if "block" in data:
-        blocks = {"dac_element": _element, "feedback_dac": _feedback_dac}
+        blocks = {"dac_element": _element, "feedback_dac": _feedback_dac, "attenuator": _attenuator}
         block = data["block"]
         if not isinstance(block, str) or block not in blocks:
             _fail(source, "block", f"unknown block {block!r}, expected one of {', '.join(blocks)}")
@@ -290,6 +327,74 @@ def _feedback_dac(source, data):
         resistors=array_request,
         steering=_switch_pair(source, data["steering"], "steering", f"{cell}_steering", kit_name),
         dump=_device(source, data["dump"], "dump"),
+        logic_n=_device(source, data["logic_n"], "logic_n", polarity="n"),
+        logic_p=_device(source, data["logic_p"], "logic_p", polarity="p"),
+    )
+
+
+# the string of each side: segment n from tap n-1 (the input for n = 0) to tap n
+ATTENUATOR_SIDES = (("inp", "ap", "tp"), ("inn", "an", "tn"))
+
+
+def attenuator_units(steps):
+    units = []
+    for step in range(steps + 1):
+        for pin, name, tap in ATTENUATOR_SIDES:
+            start = pin if step == 0 else f"{tap}_{step - 1}"
+            units.append({"name": f"{name}_{step}", "nets": [start, f"{tap}_{step}"]})
+    return units
+
+
+def _attenuator(source, data):
+    _keys(source, data, "", ATTENUATOR_KEYS)
+    kit_name = _kit(source, data["kit"])
+    cell = _name(source, "cell", data["cell"])
+
+    r0 = data["r0"]
+    if isinstance(r0, bool) or not isinstance(r0, (int, float)) or not r0 == r0 or not 0 < r0 <= 1e9:
+        _fail(source, "r0", f"must be the 0 dB resistance in Ohm, a positive number up to 1e9, not {r0!r}")
+    step_db = data["step_db"]
+    if isinstance(step_db, bool) or not isinstance(step_db, (int, float)) or not step_db == step_db or not 0 < step_db <= 20:
+        _fail(source, "step_db", f"must be a positive step in dB up to 20, not {step_db!r}")
+    steps = _count(source, "steps", data["steps"], least=1)
+    if steps > 63:
+        _fail(source, "steps", f"must be at most 63, not {steps}")
+
+    # both strings in one array, the sides' segments mirrored about its centre
+    resistors = data["resistors"]
+    _keys(source, resistors, "resistors", ATTENUATOR_RESISTOR_KEYS)
+    array = dict(resistors)
+    array["units"] = attenuator_units(steps)
+    array["order"] = dac_order(steps + 1, ("ap", "an"))
+    array["ports"] = ["inp", "inn"]
+    array_request = _resistor_array(source, array, "resistors", f"{cell}_resistors", kit_name)
+
+    switch = data["tap_switch"]
+    _keys(source, switch, "tap_switch", TAP_SWITCH_KEYS)
+    device = _device_name(source, "tap_switch.device", switch["device"])
+    if kit.MOS[device]["polarity"] != "p":
+        _fail(source, "tap_switch.device", f"{device} is not a pfet; the decoder drives the tap switches low to turn them on")
+    finger_w = _size(source, "tap_switch.finger_w", switch["finger_w"])
+    _width_rule(source, "tap_switch.finger_w", finger_w, device, "the finger width")
+    tap_switch = TapSwitch(
+        device=device,
+        finger_w=finger_w,
+        l=_length(source, "tap_switch.l", switch["l"], device),
+        base_fingers=_count(source, "tap_switch.base_fingers", switch["base_fingers"], least=1),
+        trim_bits=_count(source, "tap_switch.trim_bits", switch["trim_bits"], least=1),
+        dummies=_count(source, "tap_switch.dummies", switch["dummies"], least=0),
+    )
+    if tap_switch.trim_bits > 4:
+        _fail(source, "tap_switch.trim_bits", f"must be at most 4, not {tap_switch.trim_bits}")
+
+    return AttenuatorSpec(
+        cell=cell,
+        kit=kit_name,
+        r0=float(r0),
+        step_db=float(step_db),
+        steps=steps,
+        resistors=array_request,
+        tap_switch=tap_switch,
         logic_n=_device(source, data["logic_n"], "logic_n", polarity="n"),
         logic_p=_device(source, data["logic_p"], "logic_p", polarity="p"),
     )

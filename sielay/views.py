@@ -13,7 +13,7 @@ import numpy
 from sielay import characterise, kit, kitmodel
 from sielay import request as requests
 from sielay.drawing import TEMPLATES
-from sielay import feedback_dac, mim_array, switch_pair
+from sielay import attenuator, feedback_dac, mim_array, switch_pair
 
 # the modulator's operating point: virtual grounds at half the typical supply, references 0.75 V either side
 VCM = kit.TYPICAL_VDD / 2
@@ -296,7 +296,36 @@ def dac(spec, ports, source, env, folder):
     return Views(va, {spec.cell: bench})
 
 
+# the attenuator's bench point: a differential input of 0.6 V around the virtual grounds, a middle step and trim word
+ATTENUATOR_INPUT = 0.6
+
+
+def attenuator_view(spec, ports, source, env, folder):
+    switch = spec.tap_switch
+    ron, origin = characterise.finger_ron(switch.device, switch.finger_w, switch.l, folder)
+    request = attenuator.array(spec, ron)
+    units = {unit.name: unit_values(request, unit) for unit in request.units}
+    sides = [(pin, out, [units[f"{name}_{step}"] for step in range(spec.steps + 1)])
+             for (pin, name, _), out in zip(requests.ATTENUATOR_SIDES, ("outp", "outn"))]
+    step = spec.steps // 2 - 1
+    word = 2 ** switch.trim_bits // 2 - 1
+    view_ports = ["view_outp" if port == "outp" else "view_outn" if port == "outn" else port for port in ports]
+    values = dict(
+        cell=spec.cell, source=source, ports=ports, view_ports=view_ports, sides=sides, steps=spec.steps,
+        step_nets=attenuator.step_nets(spec), trim_nets=attenuator.trim_nets(spec), stripes=request.stripes_per_unit,
+        width=request.width, device=switch.device, finger_w=switch.finger_w, l=switch.l, base=switch.base_fingers,
+        ron=ron, origin=origin, step=step, word=word, vcm=VCM, drive=ATTENUATOR_INPUT / 2,
+        levels=[(net, step >> bit & 1) for bit, net in enumerate(attenuator.step_nets(spec))]
+        + [(net, word >> bit & 1) for bit, net in enumerate(attenuator.trim_nets(spec))],
+        **head_coefficients(list(units.values())),
+    )
+    va = env.get_template("veriloga/attenuator.va.j2").render(values)
+    bench = env.get_template("benches/attenuator.sp.j2").render(values)
+    return Views(va, {spec.cell: bench})
+
+
 MAKERS = {
+    requests.AttenuatorSpec: attenuator_view,
     requests.ResistorArrayRequest: resistor_array,
     requests.MimArrayRequest: mim,
     requests.SwitchPairRequest: switches,

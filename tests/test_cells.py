@@ -29,7 +29,7 @@ def gds_size(cell):
     return width, height
 
 
-@pytest.mark.parametrize("cell", ["resistor_array", "switch_pair", "dac_element", "feedback_dac"])
+@pytest.mark.parametrize("cell", ["resistor_array", "switch_pair", "dac_element", "feedback_dac", "attenuator"])
 def test_predicted_area_equals_magic(cell):
     predicted = json.loads((ROOT / "build" / "tcl" / f"{cell}.area.json").read_text())
     width, height = gds_size(cell)

@@ -31,12 +31,12 @@ def spec(tmp_path, name, **changes):
 def test_finger_just_inside_latchup_is_drawn(tmp_path):
     # 12.36 um reaches 14.995 um, on the 5 nm grid the last width under 15 um
     element = spec(tmp_path, "dac_element", steering__w=12.36, steering__fingers=1)
-    builder(element)(element)
+    builder(element)(element, None)
 
 
 def test_two_fingers_of_7_um_are_drawn(tmp_path):
     element = spec(tmp_path, "dac_element")
-    builder(element)(element)
+    builder(element)(element, None)
 
 
 @pytest.mark.parametrize("w, reach", [(12.37, "15.01"), (14, "16.64")])
@@ -44,7 +44,7 @@ def test_finger_past_latchup_is_refused(tmp_path, w, reach):
     element = spec(tmp_path, "dac_element", steering__w=w, steering__fingers=1)
     with pytest.raises(LayoutError, match=rf"^the row's diffusion reaches {reach} um from its tap, where latch-up "
                                           rf"asks under 15 um; its widest finger is {w:g} um$"):
-        builder(element)(element)
+        builder(element)(element, None)
 
 
 # straps and drops: 2 per band and 5 local nets at 0.9 um, one strap and the metal3 spacing after the last

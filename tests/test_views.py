@@ -245,18 +245,20 @@ def test_switch_table_against_fresh_run(tmp_path):
 
 
 @pytest.mark.parametrize("row, message", [
-    ("pfet_01v8_lvt,7,0.35,1.8,27,2O78.03", "row 4 is garbled: pfet_01v8_lvt,7,0.35,1.8,27,2O78.03"),
-    ("pfet_01v8_lvt,7,0.35,1.8,27", "row 4 is garbled: pfet_01v8_lvt,7,0.35,1.8,27"),
-    ("nokit_pfet,7,0.35,1.8,27,2078.03", "row 4 is garbled: nokit_pfet,7,0.35,1.8,27,2078.03"),
-    ("pfet_01v8_lvt,7,0.35,1.8,-40,2078.03", "row 4 is not at 1.8 V and 27 C"),
+    ("pfet_01v8_lvt,7,0.35,1.8,27,2O78.03", "row {} is garbled: pfet_01v8_lvt,7,0.35,1.8,27,2O78.03"),
+    ("pfet_01v8_lvt,7,0.35,1.8,27", "row {} is garbled: pfet_01v8_lvt,7,0.35,1.8,27"),
+    ("nokit_pfet,7,0.35,1.8,27,2078.03", "row {} is garbled: nokit_pfet,7,0.35,1.8,27,2078.03"),
+    ("pfet_01v8_lvt,7,0.35,1.8,-40,2078.03", "row {} is not at 1.8 V and 27 C"),
 ])
 def test_garbled_switch_table_fails(tmp_path, row, message):
     lines = characterise.TABLE.read_text().splitlines()
     table = tmp_path / "switch_ron.csv"
     table.write_text("\n".join(lines[:-1] + [row]) + "\n")
+    # the header is row 1 and the replaced row the last
+    last = len([line for line in lines if line and not line.startswith("#")])
     with pytest.raises(characterise.CharacterisationError) as error:
         characterise.finger_ron("pfet_01v8_lvt", 7, 0.35, tmp_path / "run", table)
-    assert str(error.value) == f"{table}: {message}"
+    assert str(error.value) == f"{table}: {message.format(last)}"
     assert not (tmp_path / "run").exists()
 
 

@@ -1,0 +1,142 @@
+Input attenuator
+================
+
+The input attenuator is the modulator's 200 kOhm input resistor made programmable in 12 steps of 1.5 dB down to -18 dB. Each side is a string of 13 res_xhigh_po segments from its input pin. Tap n follows segment n and lies at 200 kOhm x 10^(1.5 n / 20) from the pin, the selected tap switch included. Every tap has a pfet_01v8_lvt switch to the side's virtual ground, and the decoder turns on the switch of the selected tap alone. Every switch therefore has one terminal at the virtual ground, the selected one carries the input current at about 0.9 V, and the string beyond the selected tap carries no current.
+
+The trim word sets the on-resistance of the selected tap switch. Each tap switch has 8 base fingers, which conduct whenever its tap is selected, and 7 trim fingers in groups of 1, 2 and 4 that trim[0], trim[1] and trim[2] turn on. With trim word w the switch is R_f / (8 + w), where R_f is one finger's on-resistance, so a higher word gives less attenuation. The string to every tap leaves 1510 Ohm for the switch, the middle of its range at tt, so the trim reaches either way of the design value.
+
+=============== ======================================================== ==============================
+device          kit device and size                                      per side
+=============== ======================================================== ==============================
+segment         res_xhigh_po_2p85, four stripes in series, own length    13
+tap switch      pfet_01v8_lvt, 15 fingers of 1 um by 0.35 um, one dummy  13
+                finger at each end
+decoder         nfet_01v8 0.84 um and pfet_01v8 1.26 um, L 0.15, per     shared by both sides
+                tap a NAND of the step bits, an inverter and three NAND2
+=============== ======================================================== ==============================
+
+``make`` generates the block from ``specs/attenuator.yaml`` and writes its schematic, Magic script, GDS, LEF, DC bench deck and Verilog-A view under ``build/``. The generator computes each segment's stripe length from the kit's typical model (body and two heads per stripe) and the tap switch's characterised finger resistance, ``sielay/data/switch_ron.csv``.
+
+Ports
+-----
+
+=============== ========= ====================================================================
+port            direction description
+=============== ========= ====================================================================
+inp, inn        input     differential audio input, 2.4 Vpp differential around 0.9 V
+outp, outn      output    currents into the first integrator's virtual grounds
+step_0 to 3     input     step[3:0], 0 to 12 select tap 0 to 12, -1.5 dB each; 13 to 15 select no tap
+trim_0 to 2     input     trim[2:0], the trim word of the selected tap
+vdd, vss        supply    1.8 V and ground; vss also ties the substrate ring
+=============== ========= ====================================================================
+
+The tap nodes ``tp_0`` to ``tp_12`` (inp side) and ``tn_0`` to ``tn_12`` (inn side) are labelled in the top cell. Step words 13 to 15 leave both strings without a path to the virtual grounds, which mutes the input. The trim words are chosen per part and per step, and the block takes the word of the step in use.
+
+Detailed design
+---------------
+
+Segments
+~~~~~~~~
+
+Every segment is four stripes of res_xhigh_po_2p85 of one length. A stripe is 2,000 Ohm/sq over its body (716 Ohm/um at 2.85 um) and 44.8 Ohm in each head, which carries the contact, so the heads are 0.6 % of segment 0 and 2.4 % of segment 1. The generator solves each length from the kit's typical model and sets it on the 5 nm grid, and every segment makes up the rounding of the ones below it, so no tap is more than 7.2 Ohm (0.0003 dB at tap 0) from its value. The shortest stripe, 13.1 um in segment 1, is far above the 0.5 um that the generator draws.
+
+=== ================ ============ =========== =================
+n   tap kOhm         segment kOhm stripe um   stripes
+=== ================ ============ =========== =================
+0   200.00           198.485      69.255      4
+1   237.70           37.712       13.105      4
+2   282.51           44.798       15.580      4
+3   335.76           53.259       18.535      4
+4   399.05           63.295       22.040      4
+5   474.27           75.221       26.205      4
+6   563.68           89.394       31.155      4
+7   669.93           106.258      37.045      4
+8   796.21           126.287      44.040      4
+9   946.30           150.081      52.350      4
+10  1124.68          178.384      62.235      4
+11  1336.69          211.999      73.975      4
+12  1588.66          251.971      87.935      4
+=== ================ ============ =========== =================
+
+The tap column holds the string plus the 1510 Ohm left for the switch. The res corners move the body by 15 % and the heads by 12.5 %, which shifts the ratio of two taps by less than 0.0003 dB, because every segment has the same head share within 2 %. The width is set by mismatch. With the kit's 4.64 % / sqrt(w l) on each body and 6.3 % / sqrt(w) on each stripe's heads, step 1 has a 3-sigma error of 0.017 dB at 2.85 um, against 0.034 dB at 1.41 um.
+
+Tap switch and trim
+~~~~~~~~~~~~~~~~~~~
+
+A tap switch sits at the virtual ground, where a pfet_01v8_lvt with its gate at 0 V conducts at every corner. Its finger resistance moves by a factor of 2.6 over the corners, and most at a slow part at the highest supply, because the n-well at vdd adds body bias while the gate drive stays 0.9 V (design review finding 11 of the feedback DAC). All 26 tap switches are alike, so a change of the switch moves a step only through the difference of 1/R_n-1 and 1/R_n.
+
+============== =========== ========== ========== ============== =============== ================ ==============
+corner         finger kOhm word 0 Ohm word 7 Ohm reach tap 0 dB reach tap 12 dB trim step tap 0  word 2 worst dB
+============== =========== ========== ========== ============== =============== ================ ==============
+tt             15.76       1970       1051       0.0399         0.0050          0.0095           0.0007
+tt_cold        17.29       2162       1153       0.0438         0.0055          0.0104           0.0016
+tt_hot         15.05       1881       1003       0.0381         0.0048          0.0091           0.0005
+ss_cold        28.00       3499       1866       0.0828         0.0105          0.0196           0.0114
+ss_hot         19.45       2431       1297       0.0428         0.0054          0.0102           0.0015
+ff_cold        12.56       1569       837        0.0277         0.0035          0.0066           0.0031
+ff_hot         12.23       1529       815        0.0365         0.0046          0.0087           0.0012
+ss, 1.89 V,    31.81       3976       2120       0.0938         0.0119          0.0222           0.0145
+-40 C, res low
+============== =========== ========== ========== ============== =============== ================ ==============
+
+The reach of a tap is the change of its attenuation from word 0 to word 7. The trim step is largest at the lowest words and at tap 0, where it is 0.022 dB at worst, so after the trim no setting is more than 0.011 dB from where the trim search puts it. The last column is the worst untrimmed step error with every tap at word 2, the word nearest the design value at tt. It comes from the switch alone and is largest where the switch is largest.
+
+Step errors before and after trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+==== =================== ======================== ===========================
+step mismatch 3 sigma dB word 2 worst, corners dB least reach of its taps dB
+==== =================== ======================== ===========================
+1    0.0171              0.0145                   0.0510
+2    0.0157              0.0129                   0.0429
+3    0.0144              0.0105                   0.0361
+4    0.0132              0.0090                   0.0304
+5    0.0121              0.0077                   0.0256
+6    0.0111              0.0066                   0.0215
+7    0.0102              0.0054                   0.0181
+8    0.0093              0.0046                   0.0152
+9    0.0086              0.0040                   0.0128
+10   0.0078              0.0033                   0.0108
+11   0.0072              0.0028                   0.0091
+12   0.0066              0.0024                   0.0076
+==== =================== ======================== ===========================
+
+Untrimmed, a step stays within 0.032 dB of 1.5 dB at 3 sigma at every corner, step 1 being the worst. A step is moved by the words of both its taps, and the least reach of the two over the corners (at ff_cold) is larger than twice the 3-sigma and systematic error of that corner for steps 1 to 9. From step 10 up the trim reaches less than the mismatch there, but those steps stay within 0.01 dB untrimmed. Trimmed, every step is expected within the 0.022 dB of the largest trim step. The tables are printed by ``python3 doc/attenuator/hand.py``, which takes each corner's finger resistance from one ngspice operating point with the characterisation's deck and does the rest by hand arithmetic on the kit's typical values.
+
+Trim by fingers, not by fine taps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A fine tap of 0.01 dB at tap 0 is 230 Ohm. As a res_xhigh_po_5p73 stripe it is 0.56 um long, above the 0.5 um the generator draws, and its body (2.6 % / 1-sigma) and heads (2.6 % of 53 Ohm) leave it within 6 Ohm, so such a unit is drawable and usable. Eight fine taps per step would need 104 tap switches per side, each with its own decoder output and its drain on the virtual ground, against 13 here. Every off switch below the selected tap sees the input and leaks into the virtual ground (design review of this block, finding A5), so the trim uses the fingers of the switch already in the signal path.
+
+Layout
+------
+
+The 104 stripes of both strings stand in one row at 3.06 um pitch, two dummy stripes tied to vss at each end and a p+ substrate ring with li1 and met1 around them. The left half holds the inp string's segments 0, 12, 1, 11 and so on, alternating with the inn string's, and the right half mirrors it with the sides exchanged, so the two sides share one centroid. All terminals lie at the bottom edge and drop to one met2 channel track per net.
+
+Under the array stand 13 tap columns, each a row with the two tap switches and two rows of its decoder, and the four step inverters at the right. Each tap node rises to the channel on met4, and met3 straps join each column's rows. The block measures 335.2 um by 159.7 um, 53,517 um^2 (run T1).
+
+Sign-off and results
+--------------------
+
+``signoff run signoff/attenuator.toml`` runs DRC, LVS with pins and device sizes, extraction with wire resistance, the LEF, the comparison of the committed netlist and LEF with fresh ones, the specification's rows on the extracted block and the planted faults. The layout check (``python3 -m sielay.layout_check``) runs in ``make check``, because signoff takes no bench that leaves its netlist unread. In run T1 it found 108 stripes forming 26 units in order, two dummies at each end and a closed ring.
+
+=================== ============================================ =============== ================ ===
+row                 condition                                    limit           result           run
+=================== ============================================ =============== ================ ===
+input_resistance    step 0, word 3, 0.3 V across each side, tt   190 to 210 kOhm 200.07, 200.23   T1
+model_agreement     step 5, word 3, 0.6 V differential, tt       1 %             0.075 %          T1
+step_error          every step, trim per step, seven corners     0.05 dB         not measured
+step_error_mismatch 40 samples, trim per sample                  0.05 dB         not measured
+thd_1khz            1 kHz, 2.4 Vpp differential, worst step      -100 dB         not measured
+=================== ============================================ =============== ================ ===
+
+======================= ================================================ ==================== ====
+fault                   planted as                                       must fail            run
+======================= ================================================ ==================== ====
+open_unit               the strap inside segment 7 of the inp string     lvs                  T1
+                        left out of the layout
+swapped_taps            two units of the array drawn in each other's     the layout check     T1
+                        place
+======================= ================================================ ==================== ====
+
+The steps, mismatch and distortion rows wait for the steps and distortion benches and are listed in ``signoff/pending``. Run T1 is ``signoff run signoff/attenuator.toml`` and ``make layout-check`` on the work tree of the commit that added the block.

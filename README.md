@@ -10,6 +10,7 @@ sielay is a Python library of SKY130 analog layout primitives and of the audio-c
 | pnp_tile | specs/pnp_tile.yaml | 1:8 tile of pnp_05v5_W3p40L3p40, the unit in the centre of a 3 x 3 placement, ring |
 | dac_element | specs/dac_element.yaml | one DAC unit element: rp and rm, two steering pairs, two dump switches, NAND2 gate drive |
 | feedback_dac | specs/feedback_dac.yaml | the 15-element feedback DAC: 30 units of 3.2 MOhm in common-centroid order, one switch and gate column per element |
+| attenuator | specs/attenuator.yaml | the programmable input attenuator: two strings of 13 res_xhigh_po segments with a tap every 1.5 dB from 200 kOhm, a trimmed pfet_01v8_lvt switch per tap, the step decoder |
 
 ## Required tools
 
@@ -32,6 +33,8 @@ A request from any path gets all five views with one command, here the three-uni
 which writes `cells/ladder.spice`, `tcl/ladder.tcl`, `gds/ladder.gds`, `lef/ladder.lef`, `benches/ladder.sp` (the resistor ratio deck), `benches/ladder_model.sp` (the view against the cell) and `veriloga/ladder.va` under the build folder (doc/views.rst describes each view). Without `--magic` it stops before the GDS and the LEF. A request that the generator refuses, or a view value that is not a finite number, ends the command with one error line and writes nothing.
 
 `make study` runs the least-area study of the feedback DAC and its grid (outside CI; it needs the `study` extra, `python3 -m pip install .[study]`, and matplotlib) and writes `study/trials.csv`, `study/grid.csv` and the sizes sections of the DAC's and the element's specs.
+
+`python3 doc/attenuator/hand.py` prints the attenuator's hand figures (doc/attenuator.rst).
 
 `python3 doc/feedback_dac/plots.py` redraws the datasheet's result pictures from signoff's run folders. It needs matplotlib, listed in `doc/requirements.txt`, which the build and the tests do not use.
 
