@@ -70,11 +70,13 @@ def join(text):
     return "\n".join(lines), dropped, kept
 
 
-def deck(corner, header, cells):
-    """benches/settling.sp under the corner's header; its own supply line gives way to the header's."""
-    body = DECK.read_text().split("\n")[1:]
+def deck(corner, header, cells, path=DECK):
+    """A bench deck, benches/settling.sp unless given, under the corner's header; its own supply line gives way
+    to the header's."""
+    body = Path(path).read_text().split("\n")[1:]
     body = [line for line in body if line.strip().lower() != ".end" and not re.match(r"(?i)^\.param vdd\s*=", line)]
-    return "\n".join([f"settling at {corner}", f'.include "{header}"', f'.include "{cells}"', *body, ".end"]) + "\n"
+    title = Path(path).stem
+    return "\n".join([f"{title} at {corner}", f'.include "{header}"', f'.include "{cells}"', *body, ".end"]) + "\n"
 
 
 def environment(name):

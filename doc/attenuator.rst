@@ -115,6 +115,69 @@ The 104 stripes of both strings stand in one row at 3.06 um pitch, two dummy str
 
 Under the array stand 13 tap columns, each a row with the two tap switches and two rows of its decoder, and the four step inverters at the right. Each tap node rises to the channel on met4, and met3 straps join each column's rows. The block measures 335.2 um by 159.7 um, 53,517 um^2 (run T1).
 
+Steps and trim
+--------------
+
+The steps bench (``benches/steps.sp``) holds the virtual grounds at 0.9 V and walks every step at every trim word in one dc sweep, each setting at a differential input of +0.6 V and -0.6 V. The slope between the two leaves out the simulator's gmin currents from the n-wells into the taps (design review A6) and the even-order terms. ``benches/steps.py`` takes each setting's level in dB and chooses the words. For each step it takes the word whose step from the step before lies nearest 1.5 dB, and of two words equally near (within 1e-9 dB) the lower. Every word is tried at step 0, and the chain whose worst step error is least is kept. It prints the worst step error after trim (row step_error), the worst with every step at word 2, each step's error both ways, the chosen words and the 0 dB input resistance of each side, and writes the part's trim table (``trim.csv``) into its run folder.
+
+The bench runs on the extracted block with the pieces of each net joined (``benches/attenuator_run.py``), which leaves out the wire resistance. With it in, one run at tt took 174 s of CPU against 19 s joined. In that run the two step errors differed by at most 0.0009 dB, and at word 3 the 0 dB resistance read 200.09 and 200.21 kOhm with the wire resistance and 199.83 kOhm without. ngspice runs from signoff's start-up file less its HSPICE compatibility mode, in which every dc point of this block took about 45 newton iterations against 3 and a steps run 70 s against 17 s. At tt the currents of a 121-point sweep agreed within 5e-8 between the two modes. The figures that rest on picoampere currents do move: in the first full run, made with the compatibility mode, the worst THD read -95.5 dB at ss_cold and -100.05 dB at step 12 of ff_hot, against -95.4 dB and -101.1 dB in run T2, while the worst step errors before and after trim agreed within 0.0001 dB at the seven corners. Under mismatch the two modes draw different samples from the same seed, so the samples of run T2 are those of ngspice's own mode.
+
+.. image:: attenuator/steps.png
+   :alt: step errors at ss_cold, with every step at word 2 and with each step's chosen word
+
+=========== ============== ============ =============== ==================================
+corner      word 2, worst  trimmed      0 dB resistance words chosen for steps 0 to 12
+=========== ============== ============ =============== ==================================
+tt          0.0008 dB      0.0008 dB    199.98 kOhm     2 at every step
+tt_cold     0.0019 dB      0.0010 dB    199.96 kOhm     3 at every step
+tt_hot      0.0009 dB      0.0009 dB    199.88 kOhm     2 at every step
+ss_cold     0.0111 dB      0.0054 dB    170.50 kOhm     7 6 5 4 3 2 1 0 0 0 0 0 0
+ss_hot      0.0021 dB      0.0006 dB    229.75 kOhm     4, then 5 6 7 at steps 10 to 12
+ff_cold     0.0033 dB      0.0014 dB    229.71 kOhm     0 at every step
+ff_hot      0.0009 dB      0.0009 dB    169.85 kOhm     2 at every step
+=========== ============== ============ =============== ==================================
+
+Every step lies within 0.0054 dB of 1.5 dB after trim at every corner (run T2), a tenth of the limit. At ss_cold the chain of words runs down to word 0 by step 7, because the switch's excess resistance there makes every step short by a little more than one word's change, and the steps after it keep word 0. The 0 dB resistance follows the sheet resistance at the res corners, and row input_resistance holds it at tt alone.
+
+The untrimmed step errors at tt agree with the hand figures of the design. On the schematic, with every tap at word 0, 2 and 7, every step lies within 0.0003 dB of the hand value, and the reach of tap 0 from word 0 to word 7 is 0.0398 dB against 0.0399 dB by hand (``test_untrimmed_steps_against_hand``).
+
+Mismatch
+~~~~~~~~
+
+With the kit's mismatch on and the words chosen per sample, the worst step error of the 40 samples at tt is 0.0042 dB, with a mean of 0.0019 dB. Untrimmed the worst is 0.0118 dB (run T2), inside the 3-sigma bound of 0.017 dB by hand for step 1.
+
+.. image:: attenuator/mismatch.png
+   :alt: histogram of the worst step error of each mismatch sample, untrimmed and trimmed
+
+Trim tables
+~~~~~~~~~~~
+
+The chosen words form a trim table, a CSV file of step,word lines, which ``sielay-build --trim FILE`` takes as its third input. With a table the Verilog-A view fixes the word of every step (parameters ``word_0`` to ``word_12``) and no longer reads the trim inputs, and the bench deck drives the trim inputs with the table's word for its step. A table with a step missing or given twice, a word outside 0 to 7, a garbled line or no final newline is refused with one error line, and nothing is written.
+
+Distortion
+----------
+
+The distortion bench (``benches/distortion.sp``) sweeps each step's dc transfer at 41 inputs, 1.2 V cos(pi k / 40) differential, at word 2. These are one half period of a full-scale sine sampled evenly in phase, so a discrete cosine transform of the differential output current gives the harmonics of a 1 kHz sine directly, the network having no pole below several MHz. ``benches/distortion.py`` prints the THD from harmonics 2 to 10 at every step, the worst (row thd_1khz) and the floor of the sweep, the same sum over harmonics 21 to 40.
+
+.. image:: attenuator/thd.png
+   :alt: THD against step at the seven corners
+
+=========== ================= ============ ==============
+corner      worst THD         at step      sweep floor
+=========== ================= ============ ==============
+tt          -111.9 dB         0            -164.7 dB
+tt_cold     -108.3 dB         0            -160.3 dB
+tt_hot      -101.4 dB         12           -167.0 dB
+ss_cold     -95.4 dB          0            -144.6 dB
+ss_hot      -101.5 dB         12           -163.3 dB
+ff_cold     -116.9 dB         0            -170.8 dB
+ff_hot      -101.1 dB         12           -168.7 dB
+=========== ================= ============ ==============
+
+The stretch row is missed at ss_cold (run T2). There the tap switch's on-resistance is largest and its overdrive least, and the third harmonic of its drop is -95.4 dB at step 0, falling with the switch's share at higher steps. At the hot corners the off switches below the selected tap leak into the virtual ground on one half of the input (design review A5), which grows with the step to -101.1 dB at step 12 of ff_hot. Wider tap switches trade one against the other: on the schematic, fingers of 1.5 um give -100.3 dB at ss_cold and -91.7 dB at step 12 of ff_hot, and fingers of 2 um -104.0 dB and -86.9 dB, against -95.4 dB and -101.1 dB at 1 um. The row stays open in ``signoff/pending``.
+
+A 1 kHz transient of 2 ms with an FFT of the second period gives the same THD as the sweep: -111.85 dB and -111.85 dB at tt, step 0, on the extracted block with its nets joined. Its floor, from a linear 200 kOhm resistor driven alike in the same run, is -214.6 dB. ``test_distortion_against_a_transient`` repeats the comparison on the schematic in every test run, within 3 dB.
+
 Sign-off and results
 --------------------
 
@@ -123,20 +186,29 @@ Sign-off and results
 =================== ============================================ =============== ================ ===
 row                 condition                                    limit           result           run
 =================== ============================================ =============== ================ ===
-input_resistance    step 0, word 3, 0.3 V across each side, tt   190 to 210 kOhm 200.07, 200.23   T1
-model_agreement     step 5, word 3, 0.6 V differential, tt       1 %             0.075 %          T1
-step_error          every step, trim per step, seven corners     0.05 dB         not measured
-step_error_mismatch 40 samples, trim per sample                  0.05 dB         not measured
-thd_1khz            1 kHz, 2.4 Vpp differential, worst step      -100 dB         not measured
+step_error          every step, trim per step, seven corners     0.05 dB         0.0054 dB        T2
+input_resistance    step 0, each side, tt                        190 to 210 kOhm 199.98 kOhm      T2
+step_error_mismatch 40 samples at tt, trim per sample            0.05 dB         0.0042 dB        T2
+thd_1khz            1 kHz, 2.4 Vpp differential, worst step      -100 dB         -95.4 dB, missed T2
+model_agreement     step 5, word 3, 0.6 V differential, tt       1 %             0.075 %          T2
+step_error_tt       row step_error at tt, which the faults rerun 0.05 dB         0.0008 dB        T2
+step_error_ss_1v89  row step_error at ss_cold with vdd 1.89 V    0.05 dB         0.0065 dB        T2
 =================== ============================================ =============== ================ ===
 
 ======================= ================================================ ==================== ====
 fault                   planted as                                       must fail            run
 ======================= ================================================ ==================== ====
-open_unit               the strap inside segment 7 of the inp string     lvs                  T1
+open_unit               the strap inside segment 7 of the inp string     lvs                  T2
                         left out of the layout
-swapped_taps            two units of the array drawn in each other's     the layout check     T1
+swapped_taps            two units of the array drawn in each other's     the layout check     T2
                         place
+short_segment           the stripes of ap_3 at two thirds of their       step_error_tt        T2
+                        length, in schematic and layout; step 3 reads
+                        0.238 dB short
+swapped_decodes         the decoders of taps 5 and 6 take each other's   step_error_tt        T2
+                        step word
 ======================= ================================================ ==================== ====
 
-The steps, mismatch and distortion rows wait for the steps and distortion benches and are listed in ``signoff/pending``. Run T1 is ``signoff run signoff/attenuator.toml`` and ``make layout-check`` on the work tree of the commit that added the block.
+A tap switch with a quarter of its width is not planted, because it cannot be drawn: a quarter of the 1 um finger is below the kit's 0.42 um. By hand the trim would still reach it. Every tap would carry about 4.7 kOhm more at tt, which enters a step only through the difference of its two taps' conductances (0.032 dB at step 1), while the trim's reach and its largest step grow fourfold, to 0.16 dB and 0.038 dB at tap 0. The nearest drawable case, the base fingers cut from 8 to 2, was run on the schematic, and its steps stayed within 0.005 dB after trim at tt, ss_cold, ff_cold and ss_hot. The faults that are planted are ones that no word reaches.
+
+Run T1 is ``signoff run signoff/attenuator.toml`` and ``make layout-check`` on the work tree of the commit that added the block, and run T2 ``signoff run signoff/attenuator.toml`` on the work tree of the commit that added the steps and distortion benches, whose run folders ``python3 doc/attenuator/plots.py`` reads for the pictures and the tables above.

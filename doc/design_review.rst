@@ -76,7 +76,7 @@ The table keeps the faults found in the release-1 plan before design work began,
 Input attenuator
 ----------------
 
-The attenuator's detailed design (the Detailed design section of its datasheet) was reviewed against ``signoff/attenuator.limits.toml`` before its layout, for headroom, range, the trim's reach at the worst corner, the switch's share at the slow part at 1.89 V and distortion from the switches. No fresh reviewer could be given the design on this machine, which has no helper to hand it to, so the review was made by the design's own author from those two documents. Its findings and what became of each follow.
+Before its layout, the attenuator's detailed design (the Detailed design section of its datasheet) was read against ``signoff/attenuator.limits.toml`` for headroom, range, the trim's reach at the worst corner, the switch's share at the slow part at 1.89 V and distortion from the switches. No fresh reviewer could be given the design on this machine, which has no helper to hand it to, so the reading was made by the design's own author from those two documents, and it is not the independent review that was asked for. Its findings and what became of each follow.
 
 .. list-table::
    :header-rows: 1
@@ -96,12 +96,12 @@ The attenuator's detailed design (the Detailed design section of its datasheet) 
      - At ss, 1.89 V, -40 C and res low a finger is 31.8 kOhm, twice its tt value, so the switch at word 2 is 1.9 % of the 170 kOhm tap 0, step 1 is 0.0145 dB short with the words of tt, and the largest trim step grows to 0.022 dB.
      - medium
      - All tap switches are alike and every tap leaves the switch's middle value at tt, so the switch enters a step only through the difference of the two taps' conductances, and the trim words are chosen in the same run. The trim's reach grows with the switch (0.094 dB at tap 0 there).
-     - ``python3 doc/attenuator/hand.py`` (the last row of its corner table). Not built yet: the steps bench at ss_cold with vdd 1.89 V.
+     - ``python3 doc/attenuator/hand.py`` (the last row of its corner table); rows step_error (0.0111 dB untrimmed and 0.0054 dB trimmed at ss_cold) and step_error_ss_1v89, the steps bench at ss_cold with vdd 1.89 V (0.0065 dB trimmed), in ``signoff run signoff/attenuator.toml``.
    * - A3
      - The trim reaches least at ff_cold (0.028 dB at tap 0, 0.0035 dB at tap 12), and from step 10 up the two taps of a step reach less than twice its 3-sigma mismatch.
      - medium
      - Accepted: steps 10 to 12 stay within 0.01 dB untrimmed at 3 sigma, and steps 1 to 9, where the mismatch is largest, are covered at ff_cold.
-     - The per-step table of ``doc/attenuator/hand.py``. Not built yet: the steps bench and row step_error_mismatch (40 samples).
+     - The per-step table of ``doc/attenuator/hand.py``; row step_error_mismatch (40 samples at tt, 0.0042 dB worst after trim, 0.0118 dB untrimmed) and row step_error at ff_cold (0.0014 dB) in ``signoff run signoff/attenuator.toml``.
    * - A4
      - The taps below the selected one swing with the input, up to 1.5 V with the gates of their switches at vdd. At 1.71 V the switch's p+ is 0.21 V below its n-well, so an input 0.21 V beyond full scale forward-biases it into the n-well.
      - low
@@ -111,12 +111,12 @@ The attenuator's detailed design (the Detailed design section of its datasheet) 
      - An off tap switch at 1.5 V on its tap side leaks 5 pA per finger at ss_hot and 7 pA at ff_hot (15 fingers, about 0.1 nA) into the virtual ground, on the positive half of the input only. At step 12 the input current is 0.38 uA to 0.44 uA peak, so the leakage of the taps below is estimated to give harmonics near -80 dB against the -100 dB of row thd_1khz (stretch).
      - medium
      - Not fixed. A switch of L 0.7 um leaks 25 times less but has five times the resistance at ss and -40 C, which takes the trim step past 0.05 dB; a T-switch that drains the leakage into vcm needs a vcm port, which the block's ports do not have.
-     - One ngspice operating point per corner of a single finger at 1.5 V (the estimate). Not built yet: the distortion bench; the open row is listed in ``signoff/pending``.
+     - One ngspice operating point per corner of a single finger at 1.5 V (the estimate). The distortion bench measured less than the estimate, -101.1 dB at step 12 of ff_hot, -101.4 dB at tt_hot and -101.5 dB at ss_hot. Row thd_1khz is missed at ss_cold instead (-95.4 dB at step 0, from the conducting switch's own drop, which this review did not foresee), and is open in ``signoff/pending`` with the widths tried.
    * - A6
      - In ngspice every junction to an n-well at vdd carries the simulator's gmin current. With both inputs at the virtual-ground voltage each output still takes 0.4 nA, which at tap 12 reads as a 1.8 % error when a bench takes one input point.
      - low
-     - Benches take the slope between two inputs either side of the virtual ground. The steps bench is to do the same.
-     - ``test_schematic_taps_agree_with_the_design`` and ``test_decoder_selects_one_tap_and_codes_above_twelve_none``, which take the slope at 1.0 V and 0.8 V.
+     - Benches take the slope between two inputs either side of the virtual ground, the steps bench among them.
+     - ``test_schematic_taps_agree_with_the_design`` and ``test_decoder_selects_one_tap_and_codes_above_twelve_none``, which take the slope at 1.0 V and 0.8 V; the steps bench takes it at +0.6 V and -0.6 V differential.
    * - A7
      - A change of step turns one tap switch off and another on through separate gates, so for a moment none or two conduct.
      - low

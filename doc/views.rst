@@ -46,7 +46,7 @@ attenuator     the resistor array's per segment and side, ``finger`` and  the sa
 
 The switches' on-resistance comes from a characterisation run, not from the model's equations: ``make characterisation`` runs ``python3 -m sielay.characterise specs/*.yaml``, one ngspice run of one finger per switch size of the requests under ``specs/``, and writes ``sielay/data/switch_ron.csv``. A size that the table lacks is simulated in the same way into ``FOLDER/characterise`` when a view is written. ngspice 45 applies the kit's reshead temperature coefficients to the heads but not the resbody coefficients to the body, whose value depends on its own voltage; the resistor views do the same.
 
-What the views leave out: the resistors' voltage coefficients and substrate capacitance, the MiM array's wiring capacitance, the switches' change of on-resistance with voltage, corner and temperature, the pnp's series resistances and junction capacitances, and every device's mismatch. The gate drive of the blocks is a threshold at half the supply. The attenuator's view leaves out the string beyond the selected tap and the off switches.
+What the views leave out: the resistors' voltage coefficients and substrate capacitance, the MiM array's wiring capacitance, the switches' change of on-resistance with voltage, corner and temperature, the pnp's series resistances and junction capacitances, and every device's mismatch. The gate drive of the blocks is a threshold at half the supply. The attenuator's view leaves out the string beyond the selected tap and the off switches. Given a part's trim table (``sielay-build --trim FILE``), it takes each step's word from the table instead of its trim inputs.
 
 Bench decks
 -----------

@@ -54,6 +54,12 @@ def centre_ohm(spec, finger_ron):
     return (switch_ohm(spec, finger_ron, 0) + switch_ohm(spec, finger_ron, words(spec)[-1])) / 2
 
 
+def nominal_word(spec, finger_ron):
+    """The word nearest the switch's middle value, which a part takes untrimmed; of two equally near, the lower."""
+    centre = centre_ohm(spec, finger_ron)
+    return min(words(spec), key=lambda word: abs(switch_ohm(spec, finger_ron, word) - centre))
+
+
 def stripe_ohm(width, length):
     return kitmodel.stripe_ohm(kitmodel.resistor_stripe(width, length), kit.TYPICAL_TEMP)
 

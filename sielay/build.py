@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from sielay import request as requests
-from sielay import characterise, kitmodel, magic, views
+from sielay import characterise, kitmodel, magic, trim, views
 from sielay import attenuator, dac_element, feedback_dac, mim_array, pnp_tile, resistor_array, rows, switch_pair
 from sielay.drawing import TEMPLATES, Box, Drawing, LayoutError
 
@@ -88,6 +88,7 @@ def main(argv=None):
     parser.add_argument("--cells", type=Path, help="folder of the netlists (default BUILD/cells)")
     parser.add_argument("--magic", action="store_true", help="also run Magic for the GDS and the LEF")
     parser.add_argument("--templates", type=Path, help="a folder of changed view templates in place of sielay's own")
+    parser.add_argument("--trim", type=Path, help="a part's trim table (step,word) for the attenuator's view and bench deck")
     args = parser.parse_args(argv)
     cells = args.cells or args.build / "cells"
 
@@ -96,11 +97,15 @@ def main(argv=None):
     try:
         for path in args.specs:
             spec = requests.load(path)
+            table = None
+            if args.trim is not None and isinstance(spec, requests.AttenuatorSpec):
+                table = trim.read(args.trim, spec.steps, 2 ** spec.tap_switch.trim_bits)
             drawing, ports, lines = builder(spec)(spec, args.build / "characterise")
-            made = views.make(spec, ports, path.as_posix(), args.build / "characterise", templates=args.templates)
+            made = views.make(spec, ports, path.as_posix(), args.build / "characterise", templates=args.templates,
+                              trim_table=table, trim_source=args.trim.as_posix() if table is not None else None)
             results.append((path, spec, drawing, ports, lines, made))
     except (requests.RequestError, LayoutError, views.ViewError, kitmodel.ModelError,
-            characterise.CharacterisationError) as error:
+            characterise.CharacterisationError, trim.TrimError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -300,7 +300,9 @@ def dac(spec, ports, source, env, folder):
 ATTENUATOR_INPUT = 0.6
 
 
-def attenuator_view(spec, ports, source, env, folder):
+def attenuator_view(spec, ports, source, env, folder, trim_table=None, trim_source=None):
+    """trim_table, {step: word} of one part, fixes the view's word at each step and the bench deck's trim inputs;
+    without it the view takes the word from its trim inputs."""
     switch = spec.tap_switch
     ron, origin = characterise.finger_ron(switch.device, switch.finger_w, switch.l, folder)
     request = attenuator.array(spec, ron)
@@ -308,13 +310,15 @@ def attenuator_view(spec, ports, source, env, folder):
     sides = [(pin, out, [units[f"{name}_{step}"] for step in range(spec.steps + 1)])
              for (pin, name, _), out in zip(requests.ATTENUATOR_SIDES, ("outp", "outn"))]
     step = spec.steps // 2 - 1
-    word = 2 ** switch.trim_bits // 2 - 1
+    word = 2 ** switch.trim_bits // 2 - 1 if trim_table is None else trim_table[step]
+    fixed = [-1 if trim_table is None else trim_table[each] for each in range(spec.steps + 1)]
     view_ports = ["view_outp" if port == "outp" else "view_outn" if port == "outn" else port for port in ports]
     values = dict(
         cell=spec.cell, source=source, ports=ports, view_ports=view_ports, sides=sides, steps=spec.steps,
         step_nets=attenuator.step_nets(spec), trim_nets=attenuator.trim_nets(spec), stripes=request.stripes_per_unit,
         width=request.width, device=switch.device, finger_w=switch.finger_w, l=switch.l, base=switch.base_fingers,
-        ron=ron, origin=origin, step=step, word=word, vcm=VCM, drive=ATTENUATOR_INPUT / 2,
+        ron=ron, origin=origin, step=step, word=word, vcm=VCM, drive=ATTENUATOR_INPUT / 2, fixed=fixed,
+        trim_source=trim_source,
         levels=[(net, step >> bit & 1) for bit, net in enumerate(attenuator.step_nets(spec))]
         + [(net, word >> bit & 1) for bit, net in enumerate(attenuator.trim_nets(spec))],
         **head_coefficients(list(units.values())),
@@ -325,7 +329,6 @@ def attenuator_view(spec, ports, source, env, folder):
 
 
 MAKERS = {
-    requests.AttenuatorSpec: attenuator_view,
     requests.ResistorArrayRequest: resistor_array,
     requests.MimArrayRequest: mim,
     requests.SwitchPairRequest: switches,
@@ -335,11 +338,15 @@ MAKERS = {
 }
 
 
-def make(spec, ports, source, folder, templates=None):
-    """The Verilog-A view and the bench decks of one request, as text; nothing is written."""
+def make(spec, ports, source, folder, templates=None, trim_table=None, trim_source=None):
+    """The Verilog-A view and the bench decks of one request, as text; nothing is written. A trim table applies
+    to an attenuator alone."""
     env = environment(templates)
     try:
-        views = MAKERS[type(spec)](spec, list(ports), source, env, folder)
+        if isinstance(spec, requests.AttenuatorSpec):
+            views = attenuator_view(spec, list(ports), source, env, folder, trim_table, trim_source)
+        else:
+            views = MAKERS[type(spec)](spec, list(ports), source, env, folder)
     except (ViewError, kitmodel.ModelError, characterise.CharacterisationError):
         raise
     except jinja2.TemplateError as error:

@@ -71,6 +71,19 @@ module attenuator(
     parameter real heads_an_12 = 358.1351 from [0:inf);
     parameter real finger = 15758.6 from (0:inf);
     parameter real base = 8 from (0:inf);
+    parameter real word_0 = -1 from [-1:inf);
+    parameter real word_1 = -1 from [-1:inf);
+    parameter real word_2 = -1 from [-1:inf);
+    parameter real word_3 = -1 from [-1:inf);
+    parameter real word_4 = -1 from [-1:inf);
+    parameter real word_5 = -1 from [-1:inf);
+    parameter real word_6 = -1 from [-1:inf);
+    parameter real word_7 = -1 from [-1:inf);
+    parameter real word_8 = -1 from [-1:inf);
+    parameter real word_9 = -1 from [-1:inf);
+    parameter real word_10 = -1 from [-1:inf);
+    parameter real word_11 = -1 from [-1:inf);
+    parameter real word_12 = -1 from [-1:inf);
 
     real dt, head, half, code, word, selected, rswitch;
     real r_inp;
@@ -83,6 +96,32 @@ module attenuator(
         code = 1 * (V(step_0, vss) > half) + 2 * (V(step_1, vss) > half) + 4 * (V(step_2, vss) > half) + 8 * (V(step_3, vss) > half);
         word = 1 * (V(trim_0, vss) > half) + 2 * (V(trim_1, vss) > half) + 4 * (V(trim_2, vss) > half);
         selected = code < 13;
+        if (code == 0 && word_0 >= 0)
+            word = word_0;
+        if (code == 1 && word_1 >= 0)
+            word = word_1;
+        if (code == 2 && word_2 >= 0)
+            word = word_2;
+        if (code == 3 && word_3 >= 0)
+            word = word_3;
+        if (code == 4 && word_4 >= 0)
+            word = word_4;
+        if (code == 5 && word_5 >= 0)
+            word = word_5;
+        if (code == 6 && word_6 >= 0)
+            word = word_6;
+        if (code == 7 && word_7 >= 0)
+            word = word_7;
+        if (code == 8 && word_8 >= 0)
+            word = word_8;
+        if (code == 9 && word_9 >= 0)
+            word = word_9;
+        if (code == 10 && word_10 >= 0)
+            word = word_10;
+        if (code == 11 && word_11 >= 0)
+            word = word_11;
+        if (code == 12 && word_12 >= 0)
+            word = word_12;
         rswitch = finger / (base + word);
 
         r_inp = rswitch;

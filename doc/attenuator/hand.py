@@ -71,7 +71,7 @@ def main():
     typical = rons["tt"][0]
     top = attenuator.words(spec)[-1]
     centre = attenuator.centre_ohm(spec, typical)
-    nominal = min(attenuator.words(spec), key=lambda word: abs(attenuator.switch_ohm(spec, typical, word) - centre))
+    nominal = attenuator.nominal_word(spec, typical)
 
     print("segments, one side, at tt")
     print("step  tap target kOhm  segment kOhm  stripe length um")

@@ -1,6 +1,9 @@
 {{ cell }} output currents at step {{ step }}, trim word {{ word }}, against the verilog-a view
 * written by sielay.build from {{ source }}; do not edit
 * the point: {{ drive * 2 }} V differential at the inputs around the {{ vcm }} V virtual grounds
+{% if trim_source %}
+* the trim word is the trim table's for step {{ step }}, {{ trim_source }}
+{% endif %}
 xdut {{ ports | join(" ") }} {{ cell }}
 nview {{ view_ports | join(" ") }} view_{{ cell }}
 .model view_{{ cell }} {{ cell }}

@@ -6,6 +6,9 @@
 // (body and two heads, the heads with their temperature coefficients) up to the selected tap, in series with
 // the tap switch: {{ base }} base fingers and the trim word's fingers of {{ device }}, {{ finger_w | um }} um by {{ l | um }} um,
 // at the characterisation run's on-resistance at tt ({{ origin }}); step words above {{ steps }} select no tap
+{% if trim_source %}
+// the trim word of each step is fixed by the trim table {{ trim_source }}, and the trim inputs are not read
+{% endif %}
 module {{ cell }}(
     {{ ports | join(", ") }}
 );
@@ -25,6 +28,9 @@ module {{ cell }}(
 {% endfor %}
     parameter real finger = {{ ron | positive }} from (0:inf);
     parameter real base = {{ base }} from (0:inf);
+{% for value in fixed %}
+    parameter real word_{{ loop.index0 }} = {{ value }} from [-1:inf);
+{% endfor %}
 
     real dt, head, half, code, word, selected, rswitch;
 {% for pin, out, units in sides %}
@@ -38,6 +44,10 @@ module {{ cell }}(
         code = {% for net in step_nets %}{% if not loop.first %} + {% endif %}{{ 2 ** loop.index0 }} * (V({{ net }}, vss) > half){% endfor %};
         word = {% for net in trim_nets %}{% if not loop.first %} + {% endif %}{{ 2 ** loop.index0 }} * (V({{ net }}, vss) > half){% endfor %};
         selected = code < {{ steps + 1 }};
+{% for value in fixed %}
+        if (code == {{ loop.index0 }} && word_{{ loop.index0 }} >= 0)
+            word = word_{{ loop.index0 }};
+{% endfor %}
         rswitch = finger / (base + word);
 
 {% for pin, out, units in sides %}

@@ -32,9 +32,15 @@ A request from any path gets all five views with one command, here the three-uni
 
 which writes `cells/ladder.spice`, `tcl/ladder.tcl`, `gds/ladder.gds`, `lef/ladder.lef`, `benches/ladder.sp` (the resistor ratio deck), `benches/ladder_model.sp` (the view against the cell) and `veriloga/ladder.va` under the build folder (doc/views.rst describes each view). Without `--magic` it stops before the GDS and the LEF. A request that the generator refuses, or a view value that is not a finite number, ends the command with one error line and writes nothing.
 
+A part's trim table is the library's third input. The steps bench writes one for each run (`trim.csv` in its run folder, the word that each step takes), and
+
+    sielay-build --trim build/signoff/attenuator/spec/steps/tt/trim.csv specs/attenuator.yaml
+
+writes the attenuator's Verilog-A view with those words fixed and its bench deck driving them, so that a system simulation of that part uses its own trim. A table with a step missing, a word out of range or a garbled line ends the command with one error line.
+
 `make study` runs the least-area study of the feedback DAC and its grid (outside CI; it needs the `study` extra, `python3 -m pip install .[study]`, and matplotlib) and writes `study/trials.csv`, `study/grid.csv` and the sizes sections of the DAC's and the element's specs.
 
-`python3 doc/attenuator/hand.py` prints the attenuator's hand figures (doc/attenuator.rst).
+`python3 doc/attenuator/hand.py` prints the attenuator's hand figures, and `python3 doc/attenuator/plots.py` redraws its result pictures and prints its tables of results from the run folders of `signoff run signoff/attenuator.toml` (doc/attenuator.rst).
 
 `python3 doc/feedback_dac/plots.py` redraws the datasheet's result pictures from signoff's run folders. It needs matplotlib, listed in `doc/requirements.txt`, which the build and the tests do not use.
 
