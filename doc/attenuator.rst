@@ -212,3 +212,8 @@ swapped_decodes         the decoders of taps 5 and 6 take each other's   step_er
 A tap switch with a quarter of its width is not planted, because it cannot be drawn: a quarter of the 1 um finger is below the kit's 0.42 um. By hand the trim would still reach it. Every tap would carry about 4.7 kOhm more at tt, which enters a step only through the difference of its two taps' conductances (0.032 dB at step 1), while the trim's reach and its largest step grow fourfold, to 0.16 dB and 0.038 dB at tap 0. The nearest drawable case, the base fingers cut from 8 to 2, was run on the schematic, and its steps stayed within 0.005 dB after trim at tt, ss_cold, ff_cold and ss_hot. The faults that are planted are ones that no word reaches.
 
 Run T1 is ``signoff run signoff/attenuator.toml`` and ``make layout-check`` on the work tree of the commit that added the block, and run T2 ``signoff run signoff/attenuator.toml`` on the work tree of the commit that added the steps and distortion benches, whose run folders ``python3 doc/attenuator/plots.py`` reads for the pictures and the tables above.
+
+CI
+--
+
+``.ci/run`` on a clean clone of commit 00ef9d8 with an empty HOME, held to 2 cores, passed in 2,762 s (46.0 min). Of that, the tests took 264 s, and the attenuator's specification rows 566 s and its four faults 66 s, beside 1,487 s and 335 s for the feedback DAC's.
