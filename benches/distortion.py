@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from sielay import request  # noqa: E402
+from sielay import request, tables  # noqa: E402
 
 SPEC = Path("specs/attenuator.yaml")
 HEADER = ["step", "input", "i_outp", "i_outn"]
@@ -24,46 +24,17 @@ class DataError(Exception):
     pass
 
 
-ERRORS = (DataError, request.RequestError)
-
-
-def number(text, field, line_number):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DataError(f"line {line_number}: {field} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise DataError(f"line {line_number}: {field} is {text}")
-    return value
+ERRORS = (DataError, tables.TableError, request.RequestError)
 
 
 def read_points(path, steps):
     """{step: [(input, i_outp, i_outn)] in order of phase, the input falling from full scale}."""
-    if not path.is_file():
-        raise DataError(f"{path} is missing; the deck did not write its points")
-    text = path.read_text(errors="replace")
-    if not text:
-        raise DataError(f"{path} is empty")
-    if not text.endswith("\n"):
-        raise DataError(f"{path} does not end with a newline, so it was cut off")
-    lines = text.splitlines()
-    # comment lines may stand before the header
-    first = 0
-    while first < len(lines) and lines[first].startswith("#"):
-        first += 1
-    if first == len(lines) or lines[first].split() != HEADER:
-        raise DataError(f"{path}: the header must be '{' '.join(HEADER)}'")
-
     found = {}
-    for line_number, line in enumerate(lines[first + 1:], start=first + 2):
-        fields = line.split()
-        if len(fields) != len(HEADER):
-            raise DataError(f"line {line_number}: {len(fields)} fields where {len(HEADER)} are expected")
-        step = number(fields[0], "step", line_number)
+    for row in tables.read(path, HEADER):
+        step = row.values[0]
         if step != int(step) or not 0 <= step <= steps:
-            raise DataError(f"line {line_number}: step {fields[0]} is not one of 0 to {steps}")
-        values = tuple(number(fields[index], HEADER[index], line_number) for index in range(1, len(HEADER)))
-        found.setdefault(int(step), []).append(values)
+            raise DataError(f"line {row.line}: step {row.fields[0]} is not one of 0 to {steps}")
+        found.setdefault(int(step), []).append(row.values[1:])
 
     points = {}
     for step in range(steps + 1):

@@ -1,11 +1,10 @@
 import json
-import math
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from sielay import calibration  # noqa: E402
+from sielay import calibration, tables  # noqa: E402
 
 ELEMENTS = 15
 HEADER = ["code", "disabled", "i_outp", "i_outn"]
@@ -19,45 +18,17 @@ class DataError(Exception):
     pass
 
 
-def number(text, field, line_number):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DataError(f"line {line_number}: {field} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise DataError(f"line {line_number}: {field} is {text}")
-    return value
-
-
-def whole(text, field, line_number):
-    value = number(text, field, line_number)
-    if value != int(value):
-        raise DataError(f"line {line_number}: {field} {text} is not a whole number")
-    return int(value)
+ERRORS = (DataError, tables.TableError)
 
 
 def read_points(path):
     """Return {(code, disabled): (i_outp, i_outn)} in A, with every one of the 31 points present exactly once."""
-    if not path.is_file():
-        raise DataError(f"{path} is missing; the deck did not write its points")
-    text = path.read_text(errors="replace")
-    if not text:
-        raise DataError(f"{path} is empty")
-    if not text.endswith("\n"):
-        raise DataError(f"{path} does not end with a newline, so it was cut off")
-
-    lines = text.splitlines()
-    if not lines or lines[0].split() != HEADER:
-        raise DataError(f"{path}: first line must be '{' '.join(HEADER)}'")
-
     points = {}
-    for line_number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(HEADER):
-            raise DataError(f"line {line_number}: {len(fields)} fields where {len(HEADER)} are expected")
-        code = whole(fields[0], "code", line_number)
-        disabled = whole(fields[1], "disabled", line_number)
-        currents = (number(fields[2], "i_outp", line_number), number(fields[3], "i_outn", line_number))
+    for row in tables.read(path, HEADER):
+        line_number = row.line
+        code = tables.whole(row.fields[0], "code", line_number)
+        disabled = tables.whole(row.fields[1], "disabled", line_number)
+        currents = row.values[2:]
         if not 0 <= code <= ELEMENTS:
             raise DataError(f"line {line_number}: code {code} is outside 0 to {ELEMENTS}")
         if disabled != ENABLED and REMOVAL_CODE.get(disabled) != code:
@@ -110,7 +81,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         points = read_points(folder / "elements.dat")
-    except DataError as error:
+    except ERRORS as error:
         print(f"elements: {error}", file=sys.stderr)
         return 1
 

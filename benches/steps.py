@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from sielay import attenuator, characterise, kitmodel, request, trim  # noqa: E402
+from sielay import attenuator, characterise, kitmodel, request, tables, trim  # noqa: E402
 
 SPEC = Path("specs/attenuator.yaml")
 HEADER = ["step", "word", "input", "i_inp", "i_inn", "i_outp", "i_outn"]
@@ -19,51 +19,17 @@ class DataError(Exception):
 
 
 # what a run with bad data or a bad request raises
-ERRORS = (DataError, request.RequestError, characterise.CharacterisationError, kitmodel.ModelError)
-
-
-def number(text, field, line_number):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DataError(f"line {line_number}: {field} {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise DataError(f"line {line_number}: {field} is {text}")
-    return value
-
-
-def whole(text, field, line_number):
-    value = number(text, field, line_number)
-    if value != int(value):
-        raise DataError(f"line {line_number}: {field} {text} is not a whole number")
-    return int(value)
+ERRORS = (DataError, tables.TableError, request.RequestError, characterise.CharacterisationError, kitmodel.ModelError)
 
 
 def read_points(path, steps, words):
     """{(step, word, sign): (input, i_inp, i_inn, i_outp, i_outn)}, every setting at both signs of the input exactly once."""
-    if not path.is_file():
-        raise DataError(f"{path} is missing; the deck did not write its points")
-    text = path.read_text(errors="replace")
-    if not text:
-        raise DataError(f"{path} is empty")
-    if not text.endswith("\n"):
-        raise DataError(f"{path} does not end with a newline, so it was cut off")
-    lines = text.splitlines()
-    # comment lines may stand before the header
-    first = 0
-    while first < len(lines) and lines[first].startswith("#"):
-        first += 1
-    if first == len(lines) or lines[first].split() != HEADER:
-        raise DataError(f"{path}: the header must be '{' '.join(HEADER)}'")
-
     points = {}
-    for line_number, line in enumerate(lines[first + 1:], start=first + 2):
-        fields = line.split()
-        if len(fields) != len(HEADER):
-            raise DataError(f"line {line_number}: {len(fields)} fields where {len(HEADER)} are expected")
-        step = whole(fields[0], "step", line_number)
-        word = whole(fields[1], "word", line_number)
-        values = tuple(number(fields[index], HEADER[index], line_number) for index in range(2, len(HEADER)))
+    for row in tables.read(path, HEADER):
+        line_number = row.line
+        step = tables.whole(row.fields[0], "step", line_number)
+        word = tables.whole(row.fields[1], "word", line_number)
+        values = row.values[2:]
         if not 0 <= step <= steps:
             raise DataError(f"line {line_number}: step {step} is outside 0 to {steps}")
         if word not in words:
