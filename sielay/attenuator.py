@@ -1,7 +1,7 @@
 import re
 from dataclasses import dataclass, replace
 
-from sielay import feedback_dac, kit, kitmodel, resistor_array, rows
+from sielay import column, kit, kitmodel, resistor_array, rows
 from sielay.drawing import Box, Drawing, LayoutError, snap
 from sielay.mos import Mos
 from sielay.request import ATTENUATOR_SIDES
@@ -237,11 +237,11 @@ def draw(spec, finger_ron):
     width = max(zone_width(spec, step) for step in range(spec.steps + 1))
     left = ring.x1 + EDGE
     zones = {step: left + step * width for step in range(spec.steps + 1)}
-    spots = feedback_dac.places(0.0, 2 + len(STRAPPED) + spec.tap_switch.trim_bits)
+    spots = column.places(0.0, 2 + len(STRAPPED) + spec.tap_switch.trim_bits)
     if spots[-1] + rows.STRAP + kit.MET3_SPACE > width + spots[0] + kit.GRID / 2:
         raise LayoutError(f"{spec.cell}: the {len(spots)} drops and straps of a tap need more than its {width:.2f} um column")
     last_drop = zones[spec.steps] + spots[1]
-    if last_drop + feedback_dac.PATCH > plan.inner.x2:
+    if last_drop + column.PATCH > plan.inner.x2:
         raise LayoutError(f"{spec.cell}: the tap columns, {width:.2f} um each, reach past the array, where their drops "
                           "find no channel")
     predecode_left = left + (spec.steps + 1) * width
@@ -265,15 +265,15 @@ def draw(spec, finger_ron):
     # each tap's drops from the array's channel and its own straps
     drops = {}
     for step in range(spec.steps + 1):
-        places = feedback_dac.places(zones[step], len(spots))
+        places = column.places(zones[step], len(spots))
         for index, (_, _, tap) in enumerate(ATTENUATOR_SIDES):
             name = f"{tap}_{step}"
             x = places[index]
             (low,) = [segment for segment in row_segments if segment.net == name]
             high = rows.Segment(name, "metal2", plan.tracks[name], plan.inner.x1, plan.inner.x2, resistor_array.TRACK)
-            feedback_dac.tie_to_metal4(drawing, low, x)
-            feedback_dac.tie_to_metal4(drawing, high, x)
-            drawing.paint("metal4", Box(x - feedback_dac.PATCH / 2, low.y, x + feedback_dac.PATCH / 2, high.y))
+            column.tie_to_metal4(drawing, low, x)
+            column.tie_to_metal4(drawing, high, x)
+            drawing.paint("metal4", Box(x - column.PATCH / 2, low.y, x + column.PATCH / 2, high.y))
             drops[name] = high.y - low.y
         local = list(STRAPPED) + [f"g{bit}" for bit in range(spec.tap_switch.trim_bits)]
         for index, net in enumerate(local):
@@ -290,7 +290,7 @@ def draw(spec, finger_ron):
             raise LayoutError(f"{spec.cell}: {net} has fewer than two segments")
         if net == "vdd" or net.startswith(("step_", "trim_")):
             drawing.label(net, "metal3", box)
-        x += feedback_dac.PITCH
+        x += column.PITCH
     for net in ("outp", "outn"):
         (segment,) = [segment for segment in row_segments if segment.net == net]
         drawing.label(net, "metal2", Box(segment.x1, segment.y - segment.height / 2, segment.x2, segment.y + segment.height / 2))
