@@ -3,7 +3,7 @@ CELLS := resistor_array switch_pair dac_element feedback_dac mim_array pnp_tile 
 PRIMITIVES := resistor_array switch_pair mim_array pnp_tile
 CONFIGS := primitives dac attenuator
 
-.PHONY: all views osdi check test layout-check signoff update-views characterisation request study clean
+.PHONY: all views osdi check test layout-check signoff capacitor-check update-views characterisation request study clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -12,8 +12,16 @@ all: views
 views: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/lef/%.lef) $(CELLS:%=build/cells/%.spice) osdi
 
 # one run of the generator writes a request's netlist, Magic script, Verilog-A view and bench decks
-build/tcl/%.tcl build/cells/%.spice build/veriloga/%.va build/benches/%.sp: specs/%.yaml sielay/*.py sielay/templates/* sielay/templates/*/* sielay/data/*
+build/tcl/%.tcl build/cells/%.spice build/benches/%.sp: specs/%.yaml sielay/*.py sielay/templates/* sielay/templates/*/* sielay/data/*
 	$(PYTHON) -m sielay.build --build build $<
+
+build/veriloga/%.va: build/tcl/%.tcl
+	@test -f $@ || { echo "the generator wrote no $@"; exit 1; }
+
+# a MiM array's view carries the wiring of its drawn layout, so it is made from the GDS
+WIRED := mim_array
+$(WIRED:%=build/veriloga/%.va): build/veriloga/%.va: build/gds/%.gds sielay/*.py sielay/templates/veriloga/*
+	$(PYTHON) -m sielay.build --build build --layout $< specs/$*.yaml
 
 build/gds/%.gds build/lef/%.lef: build/tcl/%.tcl
 	$(PYTHON) -m sielay.magic $* --build build --source specs/$*.yaml
@@ -56,6 +64,7 @@ check: views osdi
 	$(MAKE) test
 	$(MAKE) layout-check
 	$(MAKE) signoff
+	$(MAKE) capacitor-check
 
 # the project's own check of dummies, ring and array order, which extraction cannot see
 LAYOUT_CHECKED := resistor_array feedback_dac mim_array pnp_tile attenuator
@@ -66,6 +75,11 @@ layout-check: $(LAYOUT_CHECKED:%=build/gds/%.gds)
 	status=0; for cell in $(LAYOUT_CHECKED); do \
 		$(PYTHON) -m sielay.layout_check specs/$$cell.yaml build/gds/$$cell.gds --report build/layout_check/$$cell.txt || status=1; \
 	done; exit $$status
+
+# stands in for row capacitor_model_agreement: the MiM view against signoff's extraction less the plate term that
+# the kit's extraction adds across each unit's own plate
+capacitor-check: build/gds/mim_array.gds
+	$(PYTHON) -m sielay.capacitor_check specs/mim_array.yaml build/gds/mim_array.gds build/signoff/primitives/spec/capacitor_model/tt/run.log
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

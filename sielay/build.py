@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from sielay import request as requests
-from sielay import characterise, kitmodel, magic, trim, views
+from sielay import characterise, kitmodel, magic, trim, views, wiring
 from sielay import attenuator, dac_element, feedback_dac, mim_array, pnp_tile, resistor_array, rows, switch_pair
 from sielay.drawing import TEMPLATES, Box, Drawing, LayoutError
 
@@ -77,6 +77,13 @@ def write(path, text):
     path.write_text(text)
 
 
+def wired_view(path, spec, gds, folder, templates=None):
+    """The Verilog-A view of a request whose view carries the wiring of its drawn layout."""
+    found = wiring.mim_wiring(gds, requests.MIM_DUMMY_NET, spec.cell)
+    ports = mim_array.ports(spec)
+    return views.make(spec, ports, path.as_posix(), folder, templates=templates, wiring=found).veriloga
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="sielay-build",
@@ -89,8 +96,13 @@ def main(argv=None):
     parser.add_argument("--magic", action="store_true", help="also run Magic for the GDS and the LEF")
     parser.add_argument("--templates", type=Path, help="a folder of changed view templates in place of sielay's own")
     parser.add_argument("--trim", type=Path, help="a part's trim table (step,word) for the attenuator's view and bench deck")
+    parser.add_argument("--layout", type=Path, help="the GDS of one MiM array request: write its Verilog-A view alone, "
+                        "with the wiring of that layout")
     args = parser.parse_args(argv)
     cells = args.cells or args.build / "cells"
+
+    if args.layout is not None:
+        return layout_view(args)
 
     # every request is drawn and every view made before anything is written, so a bad one leaves no files
     results = []
@@ -124,7 +136,10 @@ def main(argv=None):
         box = drawing.bbox()
         predicted = {"width_um": round(box.width, 3), "height_um": round(box.height, 3), "area_um2": round(drawing.area_um2(), 3)}
         write(args.build / "tcl" / f"{spec.cell}.area.json", json.dumps(predicted, indent=1) + "\n")
-        write(args.build / "veriloga" / f"{spec.cell}.va", made.veriloga)
+        if made.veriloga is not None:
+            write(args.build / "veriloga" / f"{spec.cell}.va", made.veriloga)
+        elif not args.magic:
+            print(f"{spec.cell}: the Verilog-A view carries the drawn wiring, so it is written with --magic or --layout")
         for name, text in made.benches.items():
             write(args.build / "benches" / f"{name}.sp", text)
 
@@ -135,7 +150,31 @@ def main(argv=None):
             except magic.MagicError as error:
                 print(f"error: {error}", file=sys.stderr)
                 return 1
+            if isinstance(spec, views.WIRED):
+                try:
+                    write(args.build / "veriloga" / f"{spec.cell}.va", wired_view(path, spec, gds, args.build / "characterise",
+                                                                                       args.templates))
+                except (wiring.WiringError, views.ViewError) as error:
+                    print(f"error: {spec.cell}: {error}", file=sys.stderr)
+                    return 1
             print(f"{spec.cell}: {gds} and {lef}")
+    return 0
+
+
+def layout_view(args):
+    if len(args.specs) != 1:
+        print("error: --layout takes one request", file=sys.stderr)
+        return 1
+    (path,) = args.specs
+    try:
+        spec = requests.load(path)
+        if not isinstance(spec, views.WIRED):
+            raise views.ViewError(f"{spec.cell}: only a MiM array's view is made from its layout")
+        text = wired_view(path, spec, args.layout, args.build / "characterise", args.templates)
+    except (requests.RequestError, wiring.WiringError, views.ViewError, kitmodel.ModelError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    write(args.build / "veriloga" / f"{spec.cell}.va", text)
     return 0
 
 

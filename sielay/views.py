@@ -209,7 +209,22 @@ def _nets(request):
     return names
 
 
-def mim(spec, ports, source, env, folder):
+def mim_wires(spec, ports, wiring):
+    """The drawn wiring between each pair of ports in port order, the plate term of the extraction left out."""
+    wires = []
+    for one, other in wiring.pairs():
+        missing = [net for net in (one, other) if net not in ports]
+        if missing:
+            raise ViewError(f"{spec.cell}: the layout's net {missing[0]} is not a port of the view")
+    for index, one in enumerate(ports):
+        for other in ports[index + 1:]:
+            if wiring.couplings.between(one, other):
+                wires.append({"one": one, "other": other, "c": wiring.wire(one, other)})
+    return wires
+
+
+def mim(spec, ports, source, env, folder, wiring=None):
+    """Without the layout's wiring the bench decks alone are made: the view carries the drawn wiring."""
     check_names(spec, ports + [group.name for group in spec.groups])
     unit = kitmodel.mim_unit(spec.w, spec.l)
     groups = []
@@ -219,7 +234,10 @@ def mim(spec, ports, source, env, folder):
                        "c": group.units * unit["c"], "nodes": nodes})
     values = dict(cell=spec.cell, source=source, ports=ports, groups=groups, w=spec.w, l=spec.l, ca=unit["ca"], dw=unit["dw_um"],
                   frequency=CAP_FREQUENCY)
-    va = env.get_template("veriloga/mim_array.va.j2").render(values)
+    va = None
+    if wiring is not None:
+        va = env.get_template("veriloga/mim_array.va.j2").render(values, wires=mim_wires(spec, ports, wiring),
+                                                                 unit_plate=wiring.unit)
     bench = env.get_template("benches/mim_array.sp.j2").render(values)
     first = groups[0]
     view_nodes = ["view_drive" if node == f"drive_{first['name']}" else node for node in first["nodes"]]
@@ -330,7 +348,6 @@ def attenuator_view(spec, ports, source, env, folder, trim_table=None, trim_sour
 
 MAKERS = {
     requests.ResistorArrayRequest: resistor_array,
-    requests.MimArrayRequest: mim,
     requests.SwitchPairRequest: switches,
     requests.PnpTileRequest: pnp,
     requests.ElementSpec: element,
@@ -338,13 +355,20 @@ MAKERS = {
 }
 
 
-def make(spec, ports, source, folder, templates=None, trim_table=None, trim_source=None):
+# requests whose Verilog-A view carries the wiring of the drawn layout, so it is made after the GDS
+WIRED = (requests.MimArrayRequest,)
+
+
+def make(spec, ports, source, folder, templates=None, trim_table=None, trim_source=None, wiring=None):
     """The Verilog-A view and the bench decks of one request, as text; nothing is written. A trim table applies
-    to an attenuator alone."""
+    to an attenuator alone, and the layout's wiring (sielay.wiring) to a MiM array alone, whose view is None
+    without it."""
     env = environment(templates)
     try:
         if isinstance(spec, requests.AttenuatorSpec):
             views = attenuator_view(spec, list(ports), source, env, folder, trim_table, trim_source)
+        elif isinstance(spec, WIRED):
+            views = mim(spec, list(ports), source, env, folder, wiring)
         else:
             views = MAKERS[type(spec)](spec, list(ports), source, env, folder)
     except (ViewError, kitmodel.ModelError, characterise.CharacterisationError):
@@ -353,5 +377,6 @@ def make(spec, ports, source, folder, templates=None, trim_table=None, trim_sour
         raise ViewError(f"{spec.cell}: a view template cannot be rendered ({error})") from None
     except Exception as error:  # an expression of a template's own that fails while it renders
         raise ViewError(f"{spec.cell}: a view template cannot be rendered ({type(error).__name__}: {error})") from None
-    check_view(f"{spec.cell}.va", views.veriloga)
+    if views.veriloga is not None:
+        check_view(f"{spec.cell}.va", views.veriloga)
     return views

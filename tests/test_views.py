@@ -53,11 +53,23 @@ def requests_built(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def specs_built(tmp_path_factory):
-    """The committed specs' netlists, views and decks, without Magic."""
+    """The committed specs' netlists, views and decks, without Magic but for the MiM array, whose view carries
+    the wiring of its layout."""
     work = tmp_path_factory.mktemp("specs")
     result = build(["--build", str(work), *(str(spec.relative_to(ROOT)) for spec in SPECS)], cwd=ROOT)
     assert result.returncode == 0, result.stdout + result.stderr
+    assert "mim_array: the Verilog-A view carries the drawn wiring" in result.stdout
+    assert not (work / "veriloga" / "mim_array.va").exists()
+    result = build(["--magic", "--build", str(work), "specs/mim_array.yaml"], cwd=ROOT)
+    assert result.returncode == 0, result.stdout + result.stderr
     return work
+
+
+def view_wiring_ff(view, port):
+    """The drawn wiring that a MiM view carries on one port, in fF."""
+    found = re.findall(rf"(?m)^\s*parameter real cw_(\w+) = (\S+) from", view.read_text())
+    assert found, view
+    return 1e15 * sum(float(value) for pair, value in found if port in pair.split("_"))
 
 
 def compile_view(view, folder):
@@ -156,9 +168,12 @@ def test_mim_six_benches(requests_built, tmp_path):
     assert figures["c_b_ff"] == pytest.approx(4 * hand_ff, rel=0.01)
     assert figures["ratio_error_pct"] < 0.1
 
-    osdi = compile_view(requests_built / "veriloga" / "mim_six.va", tmp_path)
-    model = run_deck(requests_built / "benches" / "mim_six_model.sp", netlist, tmp_path / "model", osdi)
-    assert model["model_error_pct"] < 1
+    # the view carries the drawn wiring, which the schematic lacks
+    view = requests_built / "veriloga" / "mim_six.va"
+    model = run_deck(requests_built / "benches" / "mim_six_model.sp", netlist, tmp_path / "model", compile_view(view, tmp_path))
+    wiring_ff = view_wiring_ff(view, "ta")
+    assert 0 < wiring_ff < 0.5 * model["dut_ff"]
+    assert model["model_ff"] - wiring_ff == pytest.approx(model["dut_ff"], rel=1e-4)
 
 
 CHECKS = {
@@ -179,12 +194,19 @@ def test_spec_bench_runs(specs_built, cell, tmp_path):
     assert 0 <= figures[name] < limit
 
 
-@pytest.mark.parametrize("cell", ["resistor_array", "mim_array", "switch_pair", "pnp_tile"])
+@pytest.mark.parametrize("cell", ["resistor_array", "switch_pair", "pnp_tile"])
 def test_spec_model_bench_runs(specs_built, cell, tmp_path):
     osdi = compile_view(specs_built / "veriloga" / f"{cell}.va", tmp_path)
     figures = run_deck(specs_built / "benches" / f"{cell}_model.sp", specs_built / "cells" / f"{cell}.spice", tmp_path, osdi)
     assert figures["dut_" + next(key[4:] for key in figures if key.startswith("dut_"))] > 0
     assert figures["model_error_pct"] < 1
+
+
+def test_spec_mim_model_bench_runs(specs_built, tmp_path):
+    view = specs_built / "veriloga" / "mim_array.va"
+    figures = run_deck(specs_built / "benches" / "mim_array_model.sp", specs_built / "cells" / "mim_array.spice", tmp_path,
+                       compile_view(view, tmp_path))
+    assert figures["model_ff"] - view_wiring_ff(view, "ta") == pytest.approx(figures["dut_ff"], rel=1e-4)
 
 
 # the kit's typical values against ngspice and a hand calculation
@@ -302,10 +324,30 @@ def test_garbled_template_value_fails(tmp_path):
     assert re.fullmatch(r"error: ladder\.va: line \d+: -0\.00043\.5e is not a number", line), line
 
 
-def test_value_that_is_not_finite_fails(tmp_path):
+def test_value_that_is_not_finite_fails(requests_built, tmp_path):
     folder = templates_copy(tmp_path, "veriloga/mim_array.va.j2", "{{ ca | number }}", "{{ (ca * 1e300 * 1e300 - ca * 1e300 * 1e300) | number }}")
-    line = failed_build(["--templates", str(folder), str(CASES / "mim_six.yaml")], tmp_path)
+    line = failed_build(["--templates", str(folder), "--layout", str(requests_built / "gds" / "mim_six.gds"),
+                         str(CASES / "mim_six.yaml")], tmp_path)
     assert line == "error: a view value is not a finite number: nan"
+
+
+def test_mim_view_from_layout_alone(requests_built, tmp_path):
+    out = tmp_path / "out"
+    result = build(["--build", str(out), "--layout", str(requests_built / "gds" / "mim_six.gds"), "mine/mim_six.yaml"],
+                   cwd=requests_built.parent)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert files(out) == ["veriloga/mim_six.va"]
+    assert (out / "veriloga" / "mim_six.va").read_text() == (requests_built / "veriloga" / "mim_six.va").read_text()
+
+
+def test_mim_view_from_another_layout_fails(requests_built, tmp_path):
+    line = failed_build(["--layout", str(requests_built / "gds" / "ladder.gds"), str(CASES / "mim_six.yaml")], tmp_path)
+    assert line == "error: the layout has no cell mim_six"
+
+
+def test_layout_of_a_resistor_request_fails(requests_built, tmp_path):
+    line = failed_build(["--layout", str(requests_built / "gds" / "ladder.gds"), str(CASES / "ladder.yaml")], tmp_path)
+    assert line == "error: ladder: only a MiM array's view is made from its layout"
 
 
 def test_template_of_unknown_value_fails(tmp_path):

@@ -30,7 +30,7 @@ A request from any path gets all five views with one command, here the three-uni
     sielay-build --magic --build ladder tests/cases/ladder.yaml
     make request REQUEST=tests/cases/ladder.yaml      # the same, into build/requests/ladder
 
-which writes `cells/ladder.spice`, `tcl/ladder.tcl`, `gds/ladder.gds`, `lef/ladder.lef`, `benches/ladder.sp` (the resistor ratio deck), `benches/ladder_model.sp` (the view against the cell) and `veriloga/ladder.va` under the build folder (doc/views.rst describes each view). Without `--magic` it stops before the GDS and the LEF. A request that the generator refuses, or a view value that is not a finite number, ends the command with one error line and writes nothing.
+which writes `cells/ladder.spice`, `tcl/ladder.tcl`, `gds/ladder.gds`, `lef/ladder.lef`, `benches/ladder.sp` (the resistor ratio deck), `benches/ladder_model.sp` (the view against the cell) and `veriloga/ladder.va` under the build folder (doc/views.rst describes each view). Without `--magic` it stops before the GDS and the LEF, and for a MiM array before its Verilog-A view, which carries the wiring of the drawn layout (`sielay-build --layout GDS REQUEST` writes that view from a GDS built before). A request that the generator refuses, or a view value that is not a finite number, ends the command with one error line and writes nothing.
 
 A part's trim table is the library's third input. The steps bench writes one for each run (`trim.csv` in its run folder, the word that each step takes), and
 
@@ -43,5 +43,7 @@ writes the attenuator's Verilog-A view with those words fixed and its bench deck
 `python3 doc/attenuator/hand.py` prints the attenuator's hand figures, and `python3 doc/attenuator/plots.py` redraws its result pictures and prints its tables of results from the run folders of `signoff run signoff/attenuator.toml` (doc/attenuator.rst).
 
 `python3 doc/feedback_dac/plots.py` redraws the datasheet's result pictures from signoff's run folders. It needs matplotlib, listed in `doc/requirements.txt`, which the build and the tests do not use.
+
+Row capacitor_model_agreement of the primitives stays open in `signoff/pending` with a reason that starts with 'tool:', because the kit's extraction adds a term across each MiM unit's own plate. `make capacitor-check`, which `make check` runs after signoff, stands in for it (doc/views.rst).
 
 `.ci/run` installs what these need, runs `make check` and fails when the build leaves the work tree changed.
