@@ -2,13 +2,12 @@
 across each unit's own plate; it stands in for row capacitor_model_agreement while that row stays open."""
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
 
 from sielay import request as requests
-from sielay import wiring
+from sielay import tables, wiring
 
 LIMIT_PCT = 1.0
 NAMES = ("dut_ff", "model_ff")
@@ -33,10 +32,10 @@ def read_figures(path):
         if name in found:
             raise CheckError(f"{path}: line {number}: {name} is printed a second time")
         try:
-            value = float(text)
-        except ValueError:
-            raise CheckError(f"{path}: line {number}: {name} {text!r} is not a number") from None
-        if not math.isfinite(value) or value <= 0:
+            value = tables.number(text, name, number)
+        except tables.TableError as error:
+            raise CheckError(f"{path}: {error}") from None
+        if value <= 0:
             raise CheckError(f"{path}: line {number}: {name} is {text}, not a capacitance")
         found[name] = value
     missing = [name for name in NAMES if name not in found]

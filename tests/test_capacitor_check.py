@@ -60,7 +60,7 @@ def test_plate_term_is_what_is_left_out():
 
 @pytest.mark.parametrize("old, new, words", [
     ("dut_ff = 894.4", "dut_ff = 89x.4", "dut_ff '89x.4' is not a number"),
-    ("dut_ff = 894.4", "dut_ff = nan", "dut_ff is nan, not a capacitance"),
+    ("dut_ff = 894.4", "dut_ff = nan", "dut_ff is nan"),
     ("model_ff = 856.452", "model_ff = -856.452", "model_ff is -856.452, not a capacitance"),
     ("dut_ff = 894.4\n", "", "prints no dut_ff"),
     ("model_ff = 856.452\n", "", "prints no model_ff"),
