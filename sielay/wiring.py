@@ -36,12 +36,12 @@ PLATE_CUT = (70, 44)
 # device layers whose capacitance the kit's models carry; a layout with them is refused
 DEVICE_LAYERS = {(66, 20): "poly", (65, 20): "diffusion"}
 
-# Magic's type groups in the kit's cap rules, by plane; nwell,pwell is the substrate
+# Magic's type groups in the kit's cap rules, by plane; rules to nwell,pwell are the substrate's, which
+# defaultareacap and defaultperimeter give
 TYPES = {
     "allactive": "active", "allactivenonfet": "active", "allli": "locali", "allm1": "metal1", "allm2": "metal2",
     "allm3": "metal3", "allm4": "metal4", "allm5": "metal5",
 }
-SUBSTRATE_TYPES = "nwell,pwell"
 WIRES = ("locali", "metal1", "metal2", "metal3", "metal4", "metal5")
 
 # Magic's fringe decay: the share of an edge's fringe that falls within d of it is (2/pi) atan(k c d),
@@ -366,7 +366,7 @@ def compute(shapes, coefficients, substrate, dbu):
     return found
 
 
-def _frame(edge, halo):
+def _frame(edge):
     """Along-edge span, the edge's offset and outward sense, and a map of a piece into (t1, t2, u1, u2)."""
     (x1, y1), (x2, y2) = (edge.p1.x, edge.p1.y), (edge.p2.x, edge.p2.y)
     if y1 == y2:
@@ -387,7 +387,7 @@ def _frame(edge, halo):
 
 
 def _edge(found, c, order, parts, plane, net, edge, halo, substrate, dbu):
-    start, end, place = _frame(edge, halo)
+    start, end, place = _frame(edge)
     near = []
     for piece in parts:
         t1, t2, u1, u2 = place(piece)
