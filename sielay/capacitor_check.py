@@ -2,7 +2,6 @@
 across each unit's own plate; it stands in for row capacitor_model_agreement while that row stays open."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +10,6 @@ from sielay import tables, wiring
 
 LIMIT_PCT = 1.0
 NAMES = ("dut_ff", "model_ff")
-FIGURE = re.compile(r"^(\w+) = (.*)$")
 
 
 class CheckError(ValueError):
@@ -23,24 +21,13 @@ def read_figures(path):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path} is missing, so the capacitor_model bench has not run")
-    found = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
-        match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in NAMES:
-            continue
-        name, text = match.groups()
-        if name in found:
-            raise CheckError(f"{path}: line {number}: {name} is printed a second time")
-        try:
-            value = tables.number(text, name, number)
-        except tables.TableError as error:
-            raise CheckError(f"{path}: {error}") from None
+    try:
+        found = tables.figures(path.read_text(errors="replace"), NAMES, str(path))
+    except tables.TableError as error:
+        raise CheckError(str(error)) from None
+    for name, value in found.items():
         if value <= 0:
-            raise CheckError(f"{path}: line {number}: {name} is {text}, not a capacitance")
-        found[name] = value
-    missing = [name for name in NAMES if name not in found]
-    if missing:
-        raise CheckError(f"{path} prints no {' and no '.join(missing)}")
+            raise CheckError(f"{path}: {name} = {value:g} is not a capacitance")
     return found
 
 

@@ -1,8 +1,13 @@
-"""Tables that an ngspice deck writes with echo and wrdata: comment lines (#), a header, then one line of numbers per point."""
+"""Tables that an ngspice deck writes with echo and wrdata: comment lines (#), a header, then one line of numbers per point;
+and the figures that a run prints, one name = value line each."""
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
+
+
+FIGURE = re.compile(r"^(\w+) = (.*?)\s*$")
 
 
 class TableError(ValueError):
@@ -77,3 +82,25 @@ def read(path, header):
             raise TableError(f"{path}: {error}") from None
         rows.append(Row(line_number, fields, values))
     return rows
+
+
+def figures(text, names, where):
+    """The named figures of a run's output, each printed once as a finite number."""
+    found = {}
+    for line in text.split("\n"):
+        match = FIGURE.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise TableError(f"{where}: {name} is printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise TableError(f"{where}: {name} = {value} is not a number") from None
+        if not math.isfinite(found[name]):
+            raise TableError(f"{where}: {name} = {value} is not finite")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise TableError(f"{where}: no {', '.join(missing)} in the output")
+    return found

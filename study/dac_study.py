@@ -44,7 +44,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import settling  # noqa: E402  (benches/settling.py, the settling row's own judge)
-from sielay import corners, feedback_dac, kit, kitmodel  # noqa: E402
+from sielay import corners, feedback_dac, kit, kitmodel, tables  # noqa: E402
 from sielay import request as requests  # noqa: E402
 from sielay.drawing import TEMPLATES, LayoutError  # noqa: E402
 
@@ -106,8 +106,6 @@ WORKERS = 4
 
 # ngspice's own iteration limits, counts that end a run that does not converge
 ITERATION_LIMITS = ".option itl1=200 itl2=100 itl4=20"
-
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 
 
 class StudyError(Exception):
@@ -314,22 +312,10 @@ def run_ngspice(folder, text):
 
 def figures(stdout, names, where):
     """The named figures, each printed once as a finite number; anything else is a garbled run."""
-    found = {}
-    for name, value in FIGURE.findall(stdout):
-        if name in names:
-            if name in found:
-                raise Infeasible(f"{where}: {name} is printed twice")
-            try:
-                number = float(value)
-            except ValueError:
-                raise Infeasible(f"{where}: {name} = {value} is not a number") from None
-            if not math.isfinite(number):
-                raise Infeasible(f"{where}: {name} = {value} is not finite")
-            found[name] = number
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise Infeasible(f"{where}: no {', '.join(missing)} in the output")
-    return found
+    try:
+        return tables.figures(stdout, names, where)
+    except tables.TableError as error:
+        raise Infeasible(str(error)) from None
 
 
 def settle_ns(folder):

@@ -59,12 +59,12 @@ def test_plate_term_is_what_is_left_out():
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("dut_ff = 894.4", "dut_ff = 89x.4", "dut_ff '89x.4' is not a number"),
-    ("dut_ff = 894.4", "dut_ff = nan", "dut_ff is nan"),
-    ("model_ff = 856.452", "model_ff = -856.452", "model_ff is -856.452, not a capacitance"),
-    ("dut_ff = 894.4\n", "", "prints no dut_ff"),
-    ("model_ff = 856.452\n", "", "prints no model_ff"),
-    ("dut_ff = 894.4\n", "dut_ff = 894.4\ndut_ff = 894.4\n", "dut_ff is printed a second time"),
+    ("dut_ff = 894.4", "dut_ff = 89x.4", "dut_ff = 89x.4 is not a number"),
+    ("dut_ff = 894.4", "dut_ff = nan", "dut_ff = nan is not finite"),
+    ("model_ff = 856.452", "model_ff = -856.452", "model_ff = -856.452 is not a capacitance"),
+    ("dut_ff = 894.4\n", "", "no dut_ff in the output"),
+    ("model_ff = 856.452\n", "", "no model_ff in the output"),
+    ("dut_ff = 894.4\n", "dut_ff = 894.4\ndut_ff = 894.4\n", "dut_ff is printed twice"),
 ])
 def test_garbled_extraction_fails(tmp_path, old, new, words):
     done = check(log_with(tmp_path, old, new))

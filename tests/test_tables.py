@@ -127,3 +127,26 @@ def test_whole():
 def test_bad_whole(text, message):
     with pytest.raises(tables.TableError, match=re.escape(message)):
         tables.whole(text, "step", 3)
+
+
+# printed figures
+
+RUN = "Doing analysis at TEMP = 27.000000\ndut_ff = 894.4\nmodel_ff = 856.452  \nNote: Simulation executed\n"
+
+
+def test_figures_read_back():
+    assert tables.figures(RUN, ("dut_ff", "model_ff"), "run") == {"dut_ff": 894.4, "model_ff": 856.452}
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("dut_ff = 894.4\n", "dut_ff = 894.4\ndut_ff = 894.5\n", "run: dut_ff is printed twice"),
+    ("dut_ff = 894.4", "dut_ff = 89x.4", "run: dut_ff = 89x.4 is not a number"),
+    ("dut_ff = 894.4", "dut_ff = 894.4 fF", "run: dut_ff = 894.4 fF is not a number"),
+    ("dut_ff = 894.4", "dut_ff = -inf", "run: dut_ff = -inf is not finite"),
+    ("model_ff = 856.452  \n", "", "run: no model_ff in the output"),
+])
+def test_garbled_figures_fail(old, new, words):
+    assert old in RUN
+    with pytest.raises(tables.TableError) as error:
+        tables.figures(RUN.replace(old, new), ("dut_ff", "model_ff"), "run")
+    assert str(error.value) == words
