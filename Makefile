@@ -60,11 +60,14 @@ study:
 	$(PYTHON) study/dac_study.py winner
 	$(PYTHON) doc/feedback_dac/study_plots.py
 
+# each stage prints its own time, which doc/ci_time.rst reads
+timed = start=$$(date +%s); $(MAKE) $(1); status=$$?; echo "make $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
 check: views osdi
-	$(MAKE) test
-	$(MAKE) layout-check
-	$(MAKE) signoff
-	$(MAKE) capacitor-check
+	@$(call timed,test)
+	@$(call timed,layout-check)
+	@$(call timed,signoff)
+	@$(call timed,capacitor-check)
 
 # the project's own check of dummies, ring and array order, which extraction cannot see
 LAYOUT_CHECKED := resistor_array feedback_dac mim_array pnp_tile attenuator
@@ -81,12 +84,30 @@ layout-check: $(LAYOUT_CHECKED:%=build/gds/%.gds)
 capacitor-check: build/gds/mim_array.gds
 	$(PYTHON) -m sielay.capacitor_check specs/mim_array.yaml build/gds/mim_array.gds build/signoff/primitives/spec/capacitor_model/tt/run.log
 
-test:
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+# the tests in two halves side by side, one for each core; the first holds the attenuator's slow bench tests
+TESTS := $(sort $(wildcard tests/test_*.py))
+TESTS_FIRST := tests/test_attenuator_benches.py tests/test_attenuator.py tests/test_layout_check.py \
+	tests/test_elements_post.py tests/test_capacitor_check.py
+TESTS_SECOND := $(filter-out $(TESTS_FIRST),$(TESTS))
 
-# every configuration runs even when one fails
+test:
+	mkdir -p build/tests
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(TESTS_FIRST) > build/tests/first.txt 2>&1 & first=$$!; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(TESTS_SECOND) > build/tests/second.txt 2>&1; second=$$?; \
+	wait $$first; first=$$?; \
+	cat build/tests/first.txt build/tests/second.txt; \
+	test $$first -eq 0 && test $$second -eq 0
+
+# every configuration runs even when one fails, all side by side, so that the stretches in which one of them
+# keeps a single core busy (extraction, the faults) leave no core idle; each log is printed whole at the end
 signoff:
-	status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
+	mkdir -p build/signoff
+	pids=""; for config in $(CONFIGS); do \
+		signoff run signoff/$$config.toml > build/signoff/$$config.txt 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff/$$config.txt; done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -96,7 +96,6 @@ def run_loop(values, residuals, offsets, removed, cycles=CYCLES, seed=SEED):
     weights = triangle(cycles)
     average = np.zeros(shape)
     histogram = np.zeros(shape + (CODES,))
-    every_code = np.arange(CODES)
     crossings = np.zeros(shape, dtype=int)
     # one dither sequence for every configuration, so their code histograms move together
     dither = np.random.default_rng(seed).uniform(-DITHER, DITHER, size=(cycles,) + shape[:-1] + (1,))
@@ -105,16 +104,29 @@ def run_loop(values, residuals, offsets, removed, cycles=CYCLES, seed=SEED):
     flat = levels.reshape(-1, CODES)
     rows = np.arange(flat.shape[0])
 
+    # the three past values are shifted in place and the taps applied with the (1, 3) by (3, n) np.dot that
+    # np.tensordot makes of them, so every sum is formed as before at a fraction of the call overhead
+    feedback_row = feedback.reshape(1, 3)
+    poles_row = poles.reshape(1, 3)
+    errors_2d = errors.reshape(3, -1)
+    shaped_2d = shaped_past.reshape(3, -1)
+    error_flat = np.empty(flat.shape[0])
+    histogram_flat = histogram.reshape(-1, CODES)
     for cycle in range(cycles):
-        shaped = np.tensordot(feedback, errors, 1) - np.tensordot(poles, shaped_past, 1)
+        shaped = (np.dot(feedback_row, errors_2d) - np.dot(poles_row, shaped_2d)).reshape(shape)
         # the dither stays out of e, so the loop shapes it with the quantization error
         loop_filter = offsets + shaped
-        code = quantize(loop_filter + dither[cycle])
-        error = flat[rows, code.reshape(-1)].reshape(shape) - loop_filter
-        errors = np.concatenate((error[None], errors[:2]))
-        shaped_past = np.concatenate((shaped[None], shaped_past[:2]))
+        code = np.minimum(np.maximum(np.floor((loop_filter + dither[cycle] + CODES) / 2.0), 0), ELEMENTS).astype(int)
+        code_flat = code.reshape(-1)
+        np.subtract(flat[rows, code_flat], loop_filter.reshape(-1), out=error_flat)
+        errors_2d[2] = errors_2d[1]
+        errors_2d[1] = errors_2d[0]
+        errors_2d[0] = error_flat
+        shaped_2d[2] = shaped_2d[1]
+        shaped_2d[1] = shaped_2d[0]
+        shaped_2d[0] = shaped.reshape(-1)
         average += weights[cycle] * (2.0 * code - ELEMENTS)
-        histogram += weights[cycle] * (code[..., None] == every_code)
+        histogram_flat[rows, code_flat] += weights[cycle]
         crossings += on[code, removed] != expected
     return average, histogram, crossings
 

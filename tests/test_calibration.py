@@ -156,6 +156,50 @@ def test_residual_enters_the_average():
     assert clean[0] - leaky[0] == pytest.approx(0.002, abs=1e-5)
 
 
+def plain_loop(values, residuals, offsets, removed, cycles, seed):
+    """The same loop one configuration at a time, its filter taps taken with np.tensordot on fresh arrays."""
+    levels = []
+    for offset, element in zip(offsets, removed):
+        kept = values.copy()
+        kept[element] = 0.0
+        levels.append(cal.code_levels(kept) + residuals[element])
+    levels = np.array(levels)
+    feedback = cal.NTF_ZEROS[1:] - cal.NTF_POLES[1:]
+    poles = cal.NTF_POLES[1:]
+    weights = cal.triangle(cycles)
+    dither = np.random.default_rng(seed).uniform(-cal.DITHER, cal.DITHER, size=(cycles, 1))
+    on = np.tril(np.ones((cal.CODES, cal.ELEMENTS), dtype=bool), -1)
+    errors = np.zeros((3, len(offsets)))
+    shaped_past = np.zeros((3, len(offsets)))
+    average = np.zeros(len(offsets))
+    histogram = np.zeros((len(offsets), cal.CODES))
+    crossings = np.zeros(len(offsets), dtype=int)
+    for cycle in range(cycles):
+        shaped = np.tensordot(feedback, errors, 1) - np.tensordot(poles, shaped_past, 1)
+        loop_filter = offsets + shaped
+        code = cal.quantize(loop_filter + dither[cycle])
+        error = levels[np.arange(len(offsets)), code] - loop_filter
+        errors = np.concatenate((error[None], errors[:2]))
+        shaped_past = np.concatenate((shaped[None], shaped_past[:2]))
+        average += weights[cycle] * (2.0 * code - cal.ELEMENTS)
+        histogram += weights[cycle] * (code[:, None] == np.arange(cal.CODES))
+        crossings += on[code, removed] != (offsets > 0)
+    return average, histogram, crossings
+
+
+@pytest.mark.parametrize("seed", [3, 20100])
+def test_loop_equals_the_plain_loop_bit_for_bit(seed):
+    rng = np.random.default_rng(seed)
+    values = 1 + 0.004 * rng.standard_normal(15)
+    residuals = 1e-5 * rng.standard_normal(15)
+    offsets = np.array([4.0] * 8 + [-4.0] * 8)
+    removed = np.array(cal.PLUS + cal.MINUS)
+    found = cal.run_loop(values, residuals, offsets, removed, cycles=3000, seed=seed)
+    expected = plain_loop(values, residuals, offsets, removed, 3000, seed)
+    for got, want in zip(found, expected):
+        assert np.array_equal(got, want)
+
+
 def test_no_crossings_at_four_code_steps():
     rng = np.random.default_rng(11)
     values = 1 + 0.002 * rng.standard_normal((20, 15))
