@@ -4,7 +4,8 @@ signoff runs this once a corner and sample with SIGNOFF_HEADER, SIGNOFF_NETLIST 
 python3 benches/attenuator_run.py BENCH runs benches/BENCH.sp on the extracted attenuator with the pieces of
 each net joined as benches/settling_run.py joins them, so the wire resistance drops out. With it in, one steps
 run at tt took 174 s of CPU against 19 s joined, and the step errors of the two differed by at most 0.0009 dB
-(the attenuator datasheet, Steps and trim). benches/BENCH.py reads what the deck wrote and prints the figures.
+(the attenuator datasheet, Steps and trim). Both benches are dc analyses, so the extracted capacitors, which
+carry no current there, are left out as well. benches/BENCH.py reads what the deck wrote and prints the figures.
 
 ngspice starts from signoff's start-up file without its HSPICE compatibility mode. In that mode each dc point
 of this block takes about 45 newton iterations against 3, a steps run 70 s against 17 s, while the currents
@@ -13,7 +14,6 @@ of a 121-point sweep at tt agree within 5e-8 of each other.
 import importlib
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -46,21 +46,15 @@ def run(bench):
         if not path.is_file():
             raise Failed(f"{path} is missing")
 
-    joined, dropped, kept = settling_run.join(netlist.read_text())
+    joined, dropped, _ = settling_run.join(netlist.read_text())
+    joined, left_out = settling_run.without_capacitors(joined)
     (folder / "joined.spice").write_text(f"* {netlist.name} with each net's pieces joined by benches/attenuator_run.py:"
-                                         f" {dropped} wire resistors left out, {kept} capacitors kept\n" + joined)
+                                         f" {dropped} wire resistors and {left_out} capacitors left out\n" + joined)
     (folder / f"{bench}.sp").write_text(settling_run.deck(corner, header, folder / "joined.spice", HERE / f"{bench}.sp"))
     (folder / f"{bench}.dat").unlink(missing_ok=True)
 
     startup(folder)
-    done = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    found = settling_run.FAILURES.search(log)
-    if done.returncode != 0 or found:
-        raise Failed(f"ngspice failed on {folder / (bench + '.sp')} (exit {done.returncode}"
-                     f"{', ' + found[0].strip() if found else ''}); see {folder / 'ngspice.log'}")
+    settling_run.simulate(folder, f"{bench}.sp", {**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     module = importlib.import_module(bench)
     try:
         return module.report(folder)

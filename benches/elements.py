@@ -74,26 +74,20 @@ def unit_variance(values):
     return sum(deviation**2 for deviation in deviations) / (len(values) - 1)
 
 
-def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        print("elements: SIGNOFF_DIR is not set, so the run folder is unknown", file=sys.stderr)
-        return 1
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    try:
-        points = read_points(folder / "elements.dat")
-    except ERRORS as error:
-        print(f"elements: {error}", file=sys.stderr)
-        return 1
-
+def report(folder):
+    """The figure lines of one run folder's elements.dat; writes elements.json beside it for the calibration's
+    records. A void calibration gives a line that says so and no cal_ratio, so only the calibrated-error row fails."""
+    points = read_points(folder / "elements.dat")
     values = element_values(points)
     mean = sum(values) / len(values)
     variance = unit_variance(values)
+    leftover = residuals(points, values)
 
     record = {
         "elements_na": values,
         "unit_current_na": mean,
         "unit_var_pct2": variance,
-        "residual_na": residuals(points, values),
+        "residual_na": leftover,
         "removal_code": REMOVAL_CODE,
         "points": [
             {"code": code, "disabled": disabled, "i_outp": currents[0], "i_outn": currents[1]}
@@ -102,21 +96,26 @@ def main():
     }
     (folder / "elements.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    for element, value in enumerate(values):
-        print(f"element_{element}_na = {value:.9g}")
-    print(f"unit_current_na = {mean:.9g}")
-    print(f"unit_var_pct2 = {variance:.6g}")
-
-    # a void calibration prints no cal_ratio, so only the calibrated-error row fails
-    leftover = residuals(points, values)
-    print("largest disabled residual, nA: " + f"{max(abs(value) for value in leftover):.3g}")
+    lines = [f"element_{element}_na = {value:.9g}" for element, value in enumerate(values)]
+    lines.append(f"unit_current_na = {mean:.9g}")
+    lines.append(f"unit_var_pct2 = {variance:.6g}")
+    lines.append("largest disabled residual, nA: " + f"{max(abs(value) for value in leftover):.3g}")
     try:
-        lines = calibration.report(calibration.calibrate(values, leftover))
+        return lines + calibration.report(calibration.calibrate(values, leftover))
     except calibration.CalibrationError as error:
-        print(f"calibration void: {error}")
-        return 0
-    for line in lines:
-        print(line)
+        return lines + [f"calibration void: {error}"]
+
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR"):
+        print("elements: SIGNOFF_DIR is not set, so the run folder is unknown", file=sys.stderr)
+        return 1
+    try:
+        lines = report(Path(os.environ["SIGNOFF_DIR"]))
+    except ERRORS as error:
+        print(f"elements: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
     return 0
 
 

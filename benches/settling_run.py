@@ -70,6 +70,27 @@ def join(text):
     return "\n".join(lines), dropped, kept
 
 
+def without_capacitors(text):
+    """The netlist with every capacitor left out, for a dc bench, in which a capacitor carries no current and
+    only adds structure to the matrix that the solver factors at every newton iteration.
+
+    Returns the netlist and the count of capacitors left out."""
+    lines, left_out = [], 0
+    for number, line in enumerate(text.split("\n"), start=1):
+        words = line.split()
+        if words and words[0][0] in "cC":
+            if len(words) < 4:
+                raise Failed(f"netlist line {number} is a capacitor without two nets and a value: {line[:80]!r}")
+            left_out += 1
+        elif words and words[0][0] == "+":
+            raise Failed(f"netlist line {number} continues a line, which the bench cannot follow: {line[:80]!r}")
+        else:
+            lines.append(line)
+    if not left_out:
+        raise Failed("the netlist holds no capacitor, so it is not an extraction with capacitance")
+    return "\n".join(lines), left_out
+
+
 def deck(corner, header, cells, path=DECK):
     """A bench deck, benches/settling.sp unless given, under the corner's header; its own supply line gives way
     to the header's."""
@@ -84,6 +105,17 @@ def environment(name):
     if not value:
         raise Failed(f"{name} is not set; signoff sets it for a command bench")
     return value
+
+
+def simulate(folder, name, environment=None):
+    """Run the deck NAME of the run folder in batch ngspice; its log goes to ngspice.log beside it."""
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, env=environment)
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    found = FAILURES.search(log)
+    if done.returncode != 0 or found:
+        raise Failed(f"ngspice failed on {folder / name} (exit {done.returncode}"
+                     f"{', ' + found[0].strip() if found else ''}); see {folder / 'ngspice.log'}")
 
 
 def run():
@@ -101,13 +133,7 @@ def run():
     (folder / "settling.sp").write_text(deck(corner, header, folder / "joined.spice"))
     (folder / "settling.txt").unlink(missing_ok=True)
 
-    done = subprocess.run(["ngspice", "-b", "settling.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0 or FAILURES.search(log):
-        found = FAILURES.search(log)
-        raise Failed(f"ngspice failed on {folder / 'settling.sp'} (exit {done.returncode}"
-                     f"{', ' + found[0].strip() if found else ''}); see {folder / 'ngspice.log'}")
+    simulate(folder, "settling.sp")
     try:
         return settling.report(*settling.judge(settling.read(folder / "settling.txt")))
     except settling.Unjudged as error:

@@ -332,8 +332,10 @@ def test_runner_prints_the_figures_of_a_finished_run(tmp_path):
     assert (tmp_path / "run" / ".spiceinit").read_text() == "set num_threads=1\nset ng_nomodcheck\nosdi '/x/attenuator.osdi'\n"
     assert "step_error_db = 0.01" in done.stdout
     joined = (tmp_path / "run" / "joined.spice").read_text()
-    assert "1 wire resistors left out, 1 capacitors kept" in joined
+    # both benches are dc sweeps, so the capacitors go with the wire resistors
+    assert "1 wire resistors and 1 capacitors left out" in joined
     assert "XM1 outp g inp vdd" in joined
+    assert "Cw2" not in joined
 
 
 def test_runner_distortion(tmp_path):

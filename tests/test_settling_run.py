@@ -74,6 +74,31 @@ def test_unclosed_and_empty_cells_are_refused():
         settling_run.join(".subckt feedback_dac outp\n.ends feedback_dac\n")
 
 
+def test_capacitors_leave_a_dc_netlist():
+    text, left_out = settling_run.without_capacitors(NETLIST)
+    lines = [line for line in text.split("\n") if line]
+
+    assert left_out == 3
+    assert not any(line.startswith("C") for line in lines)
+    # every device, wire resistor and cell line stays as extracted
+    assert lines == [line for line in NETLIST.split("\n") if line and not line.startswith("C")]
+
+
+@pytest.mark.parametrize("line, words", [
+    ("Cw9 outp 1e-15", "a capacitor without two nets and a value"),
+    ("+ 1e-15", "continues a line"),
+])
+def test_garbled_capacitor_lines_are_refused(line, words):
+    with pytest.raises(settling_run.Failed, match=words):
+        settling_run.without_capacitors(NETLIST.replace(".ends feedback_dac", f"{line}\n.ends feedback_dac"))
+
+
+def test_netlist_without_capacitance_is_refused():
+    without = "\n".join(line for line in NETLIST.split("\n") if not line.startswith("C"))
+    with pytest.raises(settling_run.Failed, match="holds no capacitor"):
+        settling_run.without_capacitors(without)
+
+
 def test_deck_takes_its_supply_from_the_header():
     text = settling_run.deck("ss_cold", "/run/header.spice", "/run/joined.spice")
     lines = text.split("\n")
