@@ -63,10 +63,16 @@ study:
 # each stage prints its own time, which doc/ci_time.rst reads
 timed = start=$$(date +%s); $(MAKE) $(1); status=$$?; echo "make $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
+# the DAC's configuration takes longest and ends in faults that signoff runs on one core, so it starts first,
+# and the tests follow the other two configurations on the core that those leave
 check: views osdi
-	@$(call timed,test)
 	@$(call timed,layout-check)
-	@$(call timed,signoff)
+	@mkdir -p build/signoff; \
+	( $(call timed,signoff CONFIGS=dac) ) > build/signoff/check_dac.txt 2>&1 & dac=$$!; \
+	( $(call timed,signoff CONFIGS='primitives attenuator') ); others=$$?; \
+	( $(call timed,test) ); tests=$$?; \
+	wait $$dac; status=$$?; cat build/signoff/check_dac.txt; \
+	test $$others -eq 0 && test $$tests -eq 0 && test $$status -eq 0
 	@$(call timed,capacitor-check)
 
 # the project's own check of dummies, ring and array order, which extraction cannot see
