@@ -30,11 +30,19 @@ vtrim_2 trim_2 0 0
 
 .option klu
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
+* bypass keeps a device's last evaluation while its terminal voltages stay within the tolerances, as the
+* decoder and the switches that a point leaves alone do; it saves about a tenth of a run's instructions
+.options bypass=1
 
 .control
 set numdgt = 12
 set wr_singlescale
 let supply = @vvdd[dc]
+
+* a point whose newton search fails from the point before gets an operating point from scratch, whose own
+* newton search then fails as well (every point at ff_cold, a few near step changes elsewhere); noopiter
+* sends it to gmin stepping at once instead of after another 100 iterations
+option noopiter
 dc vpoint 0 532 1
 
 * the step and the phase are read back from the inputs as applied
