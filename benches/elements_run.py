@@ -29,9 +29,9 @@ def run():
             raise Failed(f"{path} is missing")
 
     cells, left_out = settling_run.without_capacitors(netlist.read_text())
-    (folder / "cells.spice").write_text(f"* {netlist.name} with its {left_out} capacitors left out by"
-                                        f" benches/elements_run.py for a dc bench\n" + cells)
-    (folder / "elements.sp").write_text(settling_run.deck(corner, header, folder / "cells.spice", HERE / "elements.sp"))
+    (folder / "dc.spice").write_text(f"* {netlist.name} with its {left_out} capacitors left out by"
+                                     f" benches/elements_run.py for a dc bench\n" + cells)
+    (folder / "elements.sp").write_text(settling_run.deck(corner, header, folder / "dc.spice", HERE / "elements.sp"))
     (folder / "elements.dat").unlink(missing_ok=True)
 
     settling_run.simulate(folder, "elements.sp")

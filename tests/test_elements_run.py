@@ -27,12 +27,12 @@ def runner(tmp_path, ngspice, **changes):
     folder = tmp_path / "run"
     folder.mkdir(exist_ok=True)
     (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
-    (tmp_path / "netlist.spice").write_text(NETLIST)
+    (folder / "cells.spice").write_text(NETLIST)
     (tmp_path / "spice").mkdir(exist_ok=True)
     (tmp_path / "spice" / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     environment = {**os.environ, "PATH": f"{tools}:{os.environ['PATH']}", "SIGNOFF_DIR": str(folder),
                    "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-                   "SIGNOFF_NETLIST": str(tmp_path / "netlist.spice"), "SPICE_USERINIT_DIR": str(tmp_path / "spice"),
+                   "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SPICE_USERINIT_DIR": str(tmp_path / "spice"),
                    **changes}
     environment = {key: value for key, value in environment.items() if value is not None}
     return subprocess.run([sys.executable, "benches/elements_run.py"], capture_output=True, text=True,
@@ -48,13 +48,15 @@ def test_figures_of_a_finished_run(tmp_path):
 
 def test_netlist_keeps_its_resistors_and_devices(tmp_path):
     runner(tmp_path, f"cp {CASES / 'elements_variance_above.dat'} elements.dat\necho done\n")
-    cells = (tmp_path / "run" / "cells.spice").read_text()
+    cells = (tmp_path / "run" / "dc.spice").read_text()
     assert "its 2 capacitors left out" in cells
     assert "X0 outp__1 gp_0 np_0 vdd" in cells and "Rw1 outp outp__1 0.2" in cells
     assert "Cw" not in cells
+    # signoff's own netlist in the run folder stays as extracted
+    assert (tmp_path / "run" / "cells.spice").read_text() == NETLIST
     deck = (tmp_path / "run" / "elements.sp").read_text().split("\n")
     assert deck[:3] == ["elements at tt", f'.include "{tmp_path / "header.spice"}"',
-                        f'.include "{tmp_path / "run" / "cells.spice"}"']
+                        f'.include "{tmp_path / "run" / "dc.spice"}"']
     assert "dc vpoint 0 30 1" in deck
 
 
