@@ -1,4 +1,6 @@
 PYTHON ?= python3
+# wait -n in the check target
+SHELL := /bin/bash
 CELLS := resistor_array switch_pair dac_element feedback_dac mim_array pnp_tile attenuator
 PRIMITIVES := resistor_array switch_pair mim_array pnp_tile
 CONFIGS := primitives dac attenuator
@@ -63,16 +65,19 @@ study:
 # each stage prints its own time, which doc/ci_time.rst reads
 timed = start=$$(date +%s); $(MAKE) $(1); status=$$?; echo "make $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-# the DAC's configuration takes longest and ends in faults that signoff runs on one core, so it starts first,
-# and the tests follow the other two configurations on the core that those leave
+# the three configurations run side by side, and the tests start once two of them have ended, on the cores
+# that those leave: the last one ends in faults that signoff runs on one core
 check: views osdi
 	@$(call timed,layout-check)
 	@mkdir -p build/signoff; \
-	( $(call timed,signoff CONFIGS=dac) ) > build/signoff/check_dac.txt 2>&1 & dac=$$!; \
-	( $(call timed,signoff CONFIGS='primitives attenuator') ); others=$$?; \
-	( $(call timed,test) ); tests=$$?; \
-	wait $$dac; status=$$?; cat build/signoff/check_dac.txt; \
-	test $$others -eq 0 && test $$tests -eq 0 && test $$status -eq 0
+	for config in $(CONFIGS); do \
+		( $(call timed,signoff CONFIGS=$$config) ) > build/signoff/check_$$config.txt 2>&1 & \
+	done; \
+	status=0; wait -n || status=1; wait -n || status=1; \
+	( $(call timed,test) ) || status=1; \
+	wait -n || status=1; \
+	for config in $(CONFIGS); do cat build/signoff/check_$$config.txt; done; \
+	exit $$status
 	@$(call timed,capacitor-check)
 
 # the project's own check of dummies, ring and array order, which extraction cannot see
