@@ -7,9 +7,8 @@ run at tt took 174 s of CPU against 19 s joined, and the step errors of the two 
 (the attenuator datasheet, Steps and trim). Both benches are dc analyses, so the extracted capacitors, which
 carry no current there, are left out as well. benches/BENCH.py reads what the deck wrote and prints the figures.
 
-ngspice starts from signoff's start-up file without its HSPICE compatibility mode. In that mode each dc point
-of this block takes about 45 newton iterations against 3, a steps run 70 s against 17 s, while the currents
-of a 121-point sweep at tt agree within 5e-8 of each other.
+ngspice starts from signoff's start-up file without its HSPICE compatibility mode, in which a steps run took
+70 s against 17 s, while the currents of a 121-point sweep at tt agree within 5e-8 of each other.
 """
 import importlib
 import os

@@ -216,7 +216,7 @@ In G2 the only points under the hand-sized area that the generator draws are 12 
 CI budget
 ---------
 
-``.ci/run`` passed in 2,186 s (36.4 min) on 2 cores against 60 min (run H), 1,611 s of it the DAC configuration's spec check and 406 s its six faults; in run A it had taken 1,948 s. An elements run took 6 to 7 s there, and 16 s at ff_cold, where the dc sweep falls back to gmin stepping.
+``.ci/run`` passed in 2,186 s (36.4 min) on 2 cores against 60 min (run H), 1,611 s of it the DAC configuration's spec check and 406 s its six faults; in run A it had taken 1,948 s. Since then ``benches/elements_run.py`` runs the elements bench on the extracted block without its capacitors, which carry no current in the dc sweep, and a typical elements run takes 3.9 s of CPU where it took 6.8 s, and 10.2 s at ff_cold, where every point of the sweep falls back to gmin stepping. The CI time report gives the time of each later CI run and where it goes.
 
 Runs
 ----
