@@ -29,9 +29,6 @@ btrim_2 trim_2 0 v = {vdd} * bit(wordof(v(point)), 2)
 
 .option klu
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
-* bypass keeps a device's last evaluation while its terminal voltages stay within the tolerances, as the
-* decoder and the switches that a point leaves alone do; it saves about a tenth of a run's instructions
-.options bypass=1
 
 .control
 set numdgt = 12
