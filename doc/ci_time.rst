@@ -16,32 +16,33 @@ P2  2026-12-25 ab20f16 2,861 s run P1 for its first 34 minutes, and probes
 P3  2026-12-25 0c97b8e 2,813 s probes, some of them under valgrind, and the tests, on cores 4 to 7
 F1  2026-12-25 d4e58af failed  run F2 on cores 2 and 3; stopped at 41 minutes, after the attenuator failed
 F2  2026-12-25 d4e58af failed  run F1 on cores 0 and 1 (F2 ran under ``taskset -c 2,3``); stopped with F1
+G1  2026-12-25 42d5a51 2,585 s nothing
 Q1  2026-12-25 ab20f16         probes: copies of run folders of P1 and P2, rerun on core 7
 === ========== ======= ======= =====================================================================================
 
-No run has shown the 40-minute target: the fastest, P3, took 2,813 s. Runs F1 and F2 had bypass in the steps and distortion sweeps, and the steps run at ff_cold read a step error of 26.05 dB against 0.0014 dB, so row step_error failed and bypass was taken out again (Tried and not taken). Runs P2 and P3 were made on branch commits with the trees of ab20f16 and 0c97b8e. The clean-clone run of 73cb063 that opened this work took 3,564 s with the configurations one after the other: the DAC's spec check 1,974 s, its faults 417 s, the attenuator's spec check 778 s and the tests 260 s on one core. On this machine the same ngspice run takes up to twice as long when the other cores are busy, so runs are compared only where they ran alike, and the instruction counts of valgrind's callgrind decide where a cut is smaller than that spread.
+No run has shown the 40-minute target: the fastest, G1, took 2,585 s (43.1 minutes) with the machine to itself. Runs F1 and F2 had bypass in the steps and distortion sweeps, and the steps run at ff_cold read a step error of 26.05 dB against 0.0014 dB, so row step_error failed and bypass was taken out again (Tried and not taken). Runs P2 and P3 were made on branch commits with the trees of ab20f16 and 0c97b8e. The clean-clone run of 73cb063 that opened this work took 3,564 s with the configurations one after the other: the DAC's spec check 1,974 s, its faults 417 s, the attenuator's spec check 778 s and the tests 260 s on one core. On this machine the same ngspice run takes up to twice as long when the other cores are busy, so runs are compared only where they ran alike, and the instruction counts of valgrind's callgrind decide where a cut is smaller than that spread.
 
 Where the time goes
 -------------------
 
 Stages as ``make check`` printed them, and each configuration's checks as signoff printed them, in seconds:
 
-================================ ====== ====== ====== ====== ======
-stage                            P1     P2     P3     F1     F2
-================================ ====== ====== ====== ====== ======
-whole run                        3,661  2,861  2,813
-tests                            153    158    370
-signoff, all configurations      3,475  2,681  2,794
-DAC: lef, lvs, drc, pex          152    171    118    138    135
-DAC: spec                        3,046  2,422  2,506
-DAC: faults                      429    258    286
-attenuator: lef, lvs, drc, pex   112    119    91     105    100
-attenuator: spec                 2,037  1,987  1,869  2,173  2,199
-attenuator: faults               224    174    187    167    173
-primitives: every check          131    137    110    109    110
-================================ ====== ====== ====== ====== ======
+================================ ====== ====== ====== ====== ====== ======
+stage                            P1     P2     P3     F1     F2     G1
+================================ ====== ====== ====== ====== ====== ======
+whole run                        3,661  2,861  2,813                2,585
+tests                            153    158    370                  327
+signoff, all configurations      3,475  2,681  2,794                2,560
+DAC: lef, lvs, drc, pex          152    171    118    138    135    149
+DAC: spec                        3,046  2,422  2,506                2,328
+DAC: faults                      429    258    286                  230
+attenuator: lef, lvs, drc, pex   112    119    91     105    100    104
+attenuator: spec                 2,037  1,987  1,869  2,173  2,199  1,700
+attenuator: faults               224    174    187    167    173    150
+primitives: every check          131    137    110    109    110    123
+================================ ====== ====== ====== ====== ====== ======
 
-In P1 and P2 the tests ran before signoff on both cores. In P3 they ran after the primitives' and the attenuator's configurations, beside the DAC's spec check and faults, and their time is part of signoff's.
+In P1 and P2 the tests ran before signoff on both cores. In P3 and G1 they ran after the primitives' and the attenuator's configurations, beside the DAC's spec check and faults, and their time is part of signoff's. In G1 the DAC's configuration ended 707 s after the attenuator's, and the tests took 327 s of that.
 
 Each bench's runs in one CI run, and the CPU time of one run before and after the cuts (run Q1):
 
@@ -168,7 +169,7 @@ cal_ratio moves more than the currents behind it because it is quantised: one fi
 Budget
 ------
 
-The measured CI time is that of run P3, 2,813 s, against the 40-minute target and the 60-minute limit. The benches that the next issues add, estimated from the probe figures above:
+The measured CI time is that of run G1, 2,585 s, against the 40-minute target and the 60-minute limit. The benches that the next issues add, estimated from the probe figures above:
 
 .. list-table::
    :header-rows: 1
@@ -187,4 +188,4 @@ The measured CI time is that of run P3, 2,813 s, against the 40-minute target an
      - about 50
      - about 1,200 s
 
-About 1,550 s of CPU, some 13 minutes on 2 cores, would bring a run like P3 to about 60 minutes, so those issues need further cuts first. The plan's budget of 65 minutes of CPU for 560 elements runs compares with about 28 minutes for the 321 runs of today, post scripts included.
+About 1,550 s of CPU, some 13 minutes on 2 cores, would bring a run like G1 to about 56 minutes, so those issues need further cuts first. The plan's budget of 65 minutes of CPU for 560 elements runs compares with about 28 minutes for the 321 runs of today, post scripts included.
