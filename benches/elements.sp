@@ -9,10 +9,11 @@ vvcm vcm 0 0.9
 voutp outp 0 0.9
 voutn outn 0 0.9
 
-* one dc sweep walks the 31 points, so that each point's newton search starts from the solution of
-* the point before: points 0 to 15 are the thermometer codes with every element enabled, and point
-* 16 + k removes element k at its removal code. Elements 0 to 7 are removed at code 12 and 8 to 14 at
-* code 3, inside the code ranges of the two calibration offsets
+* one dc sweep walks the 31 points in one load of the netlist: points 0 to 15 are the thermometer codes
+* with every element enabled, and point 16 + k removes element k at its removal code. Elements 0 to 7
+* are removed at code 12 and 8 to 14 at code 3, inside the code ranges of the two calibration offsets.
+* Under the HSPICE compatibility mode of signoff's start-up file ngspice solves every point of a dc
+* sweep as an operating point from scratch, so the order of the points does not bear on the run
 vpoint point 0 0
 * without a conductance at the node, klu fails to factor the sweep's first newton matrix
 rpoint point 0 1k
@@ -55,9 +56,8 @@ ben_14 en_14 0 v = {vdd} * kept(v(point), 14)
 * the extracted block has about 4,200 equations, on which klu solves an operating point about 8 times faster than sparse
 .option klu
 * a disabled element leaves a residual of some 0.01 nA that the calibration model uses, and a newton
-* search that starts from the point before stops at default tolerances up to 1.2 pA from the solution,
-* which moved cal_ratio of one sample from 0.1015 to 0.0909; at these tolerances the sweep and separate
-* operating points agree within 0.01 pA
+* search stops at default tolerances up to 1.2 pA from the solution, which moved cal_ratio of one sample
+* from 0.1015 to 0.0909; at these tolerances the sweep and separate operating points agree within 0.01 pA
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 .control
@@ -65,15 +65,6 @@ set numdgt = 12
 set wr_singlescale
 let supply = @vvdd[dc]
 set supply = "$&supply"
-
-* cold at the top supply, newton does not converge from the zero start on the kit's nfet_01v8 with its
-* gate at vdd, nor from the point before; each point then falls back to gmin stepping, and noopiter
-* sends the fallback there at once instead of after another 100 iterations
-if $temp < 0
-  if $supply > 1.85
-    option noopiter
-  end
-end
 
 dc vpoint 0 30 1
 

@@ -3,14 +3,14 @@ Feedback DAC
 
 The feedback DAC of the third-order continuous-time modulator has 15 unit elements. In element k, ``rp_k`` runs from vrefp to the inner node ``np_k`` and ``rm_k`` from vrefm to ``nm_k``, 3.2 MOhm each. With ``d_k`` at 1 two steering switches connect ``np_k`` to outp and ``nm_k`` to outn, and with ``d_k`` at 0 two others cross them. The resistor currents never stop, so a data change only moves a constant current between the virtual grounds. With ``en_k`` at 0 the steering switches are off and two dump switches hold the inner nodes at vcm, which removes the element for calibration. The steering gates are ``gp = nand(d, en)`` and ``gn = nand(not d, en)``.
 
-=============== ================================================ ===============================================
-device          kit device and size                              per element
-=============== ================================================ ===============================================
-unit resistor   res_xhigh_po_0p69, two 507 um stripes in series  two (rp, rm)
-steering switch pfet_01v8_lvt, 14 um as two 7 um fingers, L 0.35 four, interdigitated in pairs with dummy fingers
-dump switch     pfet_01v8_lvt, 2 um, L 0.35                      two
-gate drive      nfet_01v8 0.84 um and pfet_01v8 1.26 um, L 0.15  two NAND2 and an inverter
-=============== ================================================ ===============================================
+=============== ==================================================== ===============================================
+device          kit device and size                                  per element
+=============== ==================================================== ===============================================
+unit resistor   res_xhigh_po_0p69, two 507 um stripes in series      two (rp, rm)
+steering switch pfet_01v8_lvt, 14 um as two 7 um fingers, L 0.35     four, interdigitated in pairs with dummy fingers
+dump switch     pfet_01v8_lvt, 2 um, L 0.35                          two
+gate drive      nfet_01v8 0.84 um, L 0.18, pfet_01v8 1.26 um, L 0.15 two NAND2 and an inverter
+=============== ==================================================== ===============================================
 
 ``make`` generates the block from ``specs/feedback_dac.yaml`` and writes its schematic, Magic script, GDS, LEF, DC bench deck and Verilog-A view under ``build/``. The view and the deck are written from templates with the kit's typical values and the switches' characterised on-resistance, as the views of every request are (Views of a request); rows model_agreement and element_model_agreement compare the views of the block and of one element with their extracted cells at tt.
 
