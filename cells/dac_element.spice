@@ -25,9 +25,9 @@ XMgp_pa_0 vdd d gp vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgp_pb_0 gp en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pa_0 vdd db gn vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pb_0 gn en vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMinv_n_0 vss d db vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_na_0 gp d _x1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_nb_0 _x1 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_na_0 gn db _x2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_nb_0 _x2 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMinv_n_0 vss d db vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_na_0 gp d _x1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_nb_0 _x1 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_na_0 gn db _x2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_nb_0 _x2 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
 .ends dac_element

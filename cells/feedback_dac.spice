@@ -81,11 +81,11 @@ XMgp_pa_0_0 vdd d_0 gp_0 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgp_pb_0_0 gp_0 en_0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pa_0_0 vdd db_0 gn_0 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pb_0_0 gn_0 en_0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMinv_n_0_0 vss d_0 db_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_na_0_0 gp_0 d_0 _x1_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_nb_0_0 _x1_0 en_0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_na_0_0 gn_0 db_0 _x2_0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_nb_0_0 _x2_0 en_0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMinv_n_0_0 vss d_0 db_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_na_0_0 gp_0 d_0 _x1_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_nb_0_0 _x1_0 en_0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_na_0_0 gn_0 db_0 _x2_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_nb_0_0 _x2_0 en_0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
 XMsteer_p_1_0 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_1_1 outp gp_1 np_1 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_1_2 np_1 gn_1 outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
@@ -105,11 +105,11 @@ XMgp_pa_1_0 vdd d_1 gp_1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgp_pb_1_0 gp_1 en_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pa_1_0 vdd db_1 gn_1 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pb_1_0 gn_1 en_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMinv_n_1_0 vss d_1 db_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_na_1_0 gp_1 d_1 _x1_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_nb_1_0 _x1_1 en_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_na_1_0 gn_1 db_1 _x2_1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_nb_1_0 _x2_1 en_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMinv_n_1_0 vss d_1 db_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_na_1_0 gp_1 d_1 _x1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_nb_1_0 _x1_1 en_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_na_1_0 gn_1 db_1 _x2_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_nb_1_0 _x2_1 en_1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
 XMsteer_p_2_0 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_2_1 outp gp_2 np_2 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_2_2 np_2 gn_2 outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
@@ -129,11 +129,11 @@ XMgp_pa_2_0 vdd d_2 gp_2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgp_pb_2_0 gp_2 en_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pa_2_0 vdd db_2 gn_2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pb_2_0 gn_2 en_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMinv_n_2_0 vss d_2 db_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_na_2_0 gp_2 d_2 _x1_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_nb_2_0 _x1_2 en_2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_na_2_0 gn_2 db_2 _x2_2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_nb_2_0 _x2_2 en_2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMinv_n_2_0 vss d_2 db_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_na_2_0 gp_2 d_2 _x1_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_nb_2_0 _x1_2 en_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_na_2_0 gn_2 db_2 _x2_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_nb_2_0 _x2_2 en_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
 XMsteer_p_3_0 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_3_1 outp gp_3 np_3 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_3_2 np_3 gn_3 outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
@@ -153,11 +153,11 @@ XMgp_pa_3_0 vdd d_3 gp_3 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgp_pb_3_0 gp_3 en_3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pa_3_0 vdd db_3 gn_3 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pb_3_0 gn_3 en_3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMinv_n_3_0 vss d_3 db_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_na_3_0 gp_3 d_3 _x1_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_nb_3_0 _x1_3 en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_na_3_0 gn_3 db_3 _x2_3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_nb_3_0 _x2_3 en_3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMinv_n_3_0 vss d_3 db_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_na_3_0 gp_3 d_3 _x1_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_nb_3_0 _x1_3 en_3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_na_3_0 gn_3 db_3 _x2_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_nb_3_0 _x2_3 en_3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
 XMsteer_p_4_0 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_4_1 outp gp_4 np_4 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_4_2 np_4 gn_4 outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
@@ -177,11 +177,11 @@ XMgp_pa_4_0 vdd d_4 gp_4 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgp_pb_4_0 gp_4 en_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pa_4_0 vdd db_4 gn_4 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pb_4_0 gn_4 en_4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMinv_n_4_0 vss d_4 db_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_na_4_0 gp_4 d_4 _x1_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_nb_4_0 _x1_4 en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_na_4_0 gn_4 db_4 _x2_4 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_nb_4_0 _x2_4 en_4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMinv_n_4_0 vss d_4 db_4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_na_4_0 gp_4 d_4 _x1_4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_nb_4_0 _x1_4 en_4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_na_4_0 gn_4 db_4 _x2_4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_nb_4_0 _x2_4 en_4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
 XMsteer_p_5_0 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_5_1 outp gp_5 np_5 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_5_2 np_5 gn_5 outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
@@ -201,11 +201,11 @@ XMgp_pa_5_0 vdd d_5 gp_5 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgp_pb_5_0 gp_5 en_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pa_5_0 vdd db_5 gn_5 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pb_5_0 gn_5 en_5 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMinv_n_5_0 vss d_5 db_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_na_5_0 gp_5 d_5 _x1_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_nb_5_0 _x1_5 en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_na_5_0 gn_5 db_5 _x2_5 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_nb_5_0 _x2_5 en_5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMinv_n_5_0 vss d_5 db_5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_na_5_0 gp_5 d_5 _x1_5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_nb_5_0 _x1_5 en_5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_na_5_0 gn_5 db_5 _x2_5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_nb_5_0 _x2_5 en_5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
 XMsteer_p_6_0 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_6_1 outp gp_6 np_6 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_6_2 np_6 gn_6 outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
@@ -225,11 +225,11 @@ XMgp_pa_6_0 vdd d_6 gp_6 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgp_pb_6_0 gp_6 en_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pa_6_0 vdd db_6 gn_6 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pb_6_0 gn_6 en_6 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMinv_n_6_0 vss d_6 db_6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_na_6_0 gp_6 d_6 _x1_6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_nb_6_0 _x1_6 en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_na_6_0 gn_6 db_6 _x2_6 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_nb_6_0 _x2_6 en_6 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMinv_n_6_0 vss d_6 db_6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_na_6_0 gp_6 d_6 _x1_6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_nb_6_0 _x1_6 en_6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_na_6_0 gn_6 db_6 _x2_6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_nb_6_0 _x2_6 en_6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
 XMsteer_p_7_0 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_7_1 outp gp_7 np_7 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_7_2 np_7 gn_7 outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
@@ -249,11 +249,11 @@ XMgp_pa_7_0 vdd d_7 gp_7 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgp_pb_7_0 gp_7 en_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pa_7_0 vdd db_7 gn_7 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pb_7_0 gn_7 en_7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMinv_n_7_0 vss d_7 db_7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_na_7_0 gp_7 d_7 _x1_7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_nb_7_0 _x1_7 en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_na_7_0 gn_7 db_7 _x2_7 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_nb_7_0 _x2_7 en_7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMinv_n_7_0 vss d_7 db_7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_na_7_0 gp_7 d_7 _x1_7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_nb_7_0 _x1_7 en_7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_na_7_0 gn_7 db_7 _x2_7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_nb_7_0 _x2_7 en_7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
 XMsteer_p_8_0 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_8_1 outp gp_8 np_8 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_8_2 np_8 gn_8 outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
@@ -273,11 +273,11 @@ XMgp_pa_8_0 vdd d_8 gp_8 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgp_pb_8_0 gp_8 en_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pa_8_0 vdd db_8 gn_8 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pb_8_0 gn_8 en_8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMinv_n_8_0 vss d_8 db_8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_na_8_0 gp_8 d_8 _x1_8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_nb_8_0 _x1_8 en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_na_8_0 gn_8 db_8 _x2_8 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_nb_8_0 _x2_8 en_8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMinv_n_8_0 vss d_8 db_8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_na_8_0 gp_8 d_8 _x1_8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_nb_8_0 _x1_8 en_8 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_na_8_0 gn_8 db_8 _x2_8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_nb_8_0 _x2_8 en_8 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
 XMsteer_p_9_0 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_9_1 outp gp_9 np_9 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_9_2 np_9 gn_9 outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
@@ -297,11 +297,11 @@ XMgp_pa_9_0 vdd d_9 gp_9 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgp_pb_9_0 gp_9 en_9 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pa_9_0 vdd db_9 gn_9 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pb_9_0 gn_9 en_9 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMinv_n_9_0 vss d_9 db_9 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_na_9_0 gp_9 d_9 _x1_9 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_nb_9_0 _x1_9 en_9 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_na_9_0 gn_9 db_9 _x2_9 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_nb_9_0 _x2_9 en_9 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMinv_n_9_0 vss d_9 db_9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_na_9_0 gp_9 d_9 _x1_9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_nb_9_0 _x1_9 en_9 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_na_9_0 gn_9 db_9 _x2_9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_nb_9_0 _x2_9 en_9 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
 XMsteer_p_10_0 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_10_1 outp gp_10 np_10 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_10_2 np_10 gn_10 outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
@@ -321,11 +321,11 @@ XMgp_pa_10_0 vdd d_10 gp_10 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgp_pb_10_0 gp_10 en_10 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pa_10_0 vdd db_10 gn_10 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pb_10_0 gn_10 en_10 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMinv_n_10_0 vss d_10 db_10 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_na_10_0 gp_10 d_10 _x1_10 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_nb_10_0 _x1_10 en_10 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_na_10_0 gn_10 db_10 _x2_10 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_nb_10_0 _x2_10 en_10 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMinv_n_10_0 vss d_10 db_10 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_na_10_0 gp_10 d_10 _x1_10 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_nb_10_0 _x1_10 en_10 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_na_10_0 gn_10 db_10 _x2_10 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_nb_10_0 _x2_10 en_10 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
 XMsteer_p_11_0 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_11_1 outp gp_11 np_11 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_11_2 np_11 gn_11 outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
@@ -345,11 +345,11 @@ XMgp_pa_11_0 vdd d_11 gp_11 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgp_pb_11_0 gp_11 en_11 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pa_11_0 vdd db_11 gn_11 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pb_11_0 gn_11 en_11 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMinv_n_11_0 vss d_11 db_11 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_na_11_0 gp_11 d_11 _x1_11 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_nb_11_0 _x1_11 en_11 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_na_11_0 gn_11 db_11 _x2_11 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_nb_11_0 _x2_11 en_11 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMinv_n_11_0 vss d_11 db_11 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_na_11_0 gp_11 d_11 _x1_11 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_nb_11_0 _x1_11 en_11 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_na_11_0 gn_11 db_11 _x2_11 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_nb_11_0 _x2_11 en_11 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
 XMsteer_p_12_0 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_12_1 outp gp_12 np_12 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_12_2 np_12 gn_12 outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
@@ -369,11 +369,11 @@ XMgp_pa_12_0 vdd d_12 gp_12 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgp_pb_12_0 gp_12 en_12 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pa_12_0 vdd db_12 gn_12 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pb_12_0 gn_12 en_12 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMinv_n_12_0 vss d_12 db_12 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_na_12_0 gp_12 d_12 _x1_12 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_nb_12_0 _x1_12 en_12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_na_12_0 gn_12 db_12 _x2_12 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_nb_12_0 _x2_12 en_12 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMinv_n_12_0 vss d_12 db_12 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_na_12_0 gp_12 d_12 _x1_12 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_nb_12_0 _x1_12 en_12 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_na_12_0 gn_12 db_12 _x2_12 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_nb_12_0 _x2_12 en_12 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
 XMsteer_p_13_0 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_13_1 outp gp_13 np_13 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_13_2 np_13 gn_13 outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
@@ -393,11 +393,11 @@ XMgp_pa_13_0 vdd d_13 gp_13 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgp_pb_13_0 gp_13 en_13 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pa_13_0 vdd db_13 gn_13 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pb_13_0 gn_13 en_13 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMinv_n_13_0 vss d_13 db_13 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_na_13_0 gp_13 d_13 _x1_13 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_nb_13_0 _x1_13 en_13 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_na_13_0 gn_13 db_13 _x2_13 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_nb_13_0 _x2_13 en_13 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMinv_n_13_0 vss d_13 db_13 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_na_13_0 gp_13 d_13 _x1_13 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_nb_13_0 _x1_13 en_13 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_na_13_0 gn_13 db_13 _x2_13 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_nb_13_0 _x2_13 en_13 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
 XMsteer_p_14_0 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_14_1 outp gp_14 np_14 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_14_2 np_14 gn_14 outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
@@ -417,9 +417,9 @@ XMgp_pa_14_0 vdd d_14 gp_14 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgp_pb_14_0 gp_14 en_14 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pa_14_0 vdd db_14 gn_14 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMgn_pb_14_0 gn_14 en_14 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMinv_n_14_0 vss d_14 db_14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_na_14_0 gp_14 d_14 _x1_14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgp_nb_14_0 _x1_14 en_14 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_na_14_0 gn_14 db_14 _x2_14 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
-XMgn_nb_14_0 _x2_14 en_14 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.18
+XMinv_n_14_0 vss d_14 db_14 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_na_14_0 gp_14 d_14 _x1_14 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgp_nb_14_0 _x1_14 en_14 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_na_14_0 gn_14 db_14 _x2_14 vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
+XMgn_nb_14_0 _x2_14 en_14 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18
 .ends feedback_dac

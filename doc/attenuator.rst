@@ -11,9 +11,9 @@ device          kit device and size                                      per sid
 segment         res_xhigh_po_2p85, four stripes in series, own length    13
 tap switch      pfet_01v8_lvt, 15 fingers of 1 um by 0.35 um, one dummy  13
                 finger at each end
-decoder         nfet_01v8 0.84 um, L 0.18, and pfet_01v8 1.26 um, L      shared by both sides
-                0.15, per tap a NAND of the step bits, an inverter and
-                three NAND2
+decoder         nfet_01v8 1 um, L 0.18, and pfet_01v8 1.26 um, L 0.15,   shared by both sides
+                per tap a NAND of the step bits, an inverter and three
+                NAND2
 =============== ======================================================== ==============================
 
 ``make`` generates the block from ``specs/attenuator.yaml`` and writes its schematic, Magic script, GDS, LEF, DC bench deck and Verilog-A view under ``build/``. The generator computes each segment's stripe length from the kit's typical model (body and two heads per stripe) and the tap switch's characterised finger resistance, ``sielay/data/switch_ron.csv``.

@@ -9,7 +9,7 @@ device          kit device and size                                  per element
 unit resistor   res_xhigh_po_0p69, two 507 um stripes in series      two (rp, rm)
 steering switch pfet_01v8_lvt, 14 um as two 7 um fingers, L 0.35     four, interdigitated in pairs with dummy fingers
 dump switch     pfet_01v8_lvt, 2 um, L 0.35                          two
-gate drive      nfet_01v8 0.84 um, L 0.18, pfet_01v8 1.26 um, L 0.15 two NAND2 and an inverter
+gate drive      nfet_01v8 1 um, L 0.18, pfet_01v8 1.26 um, L 0.15    two NAND2 and an inverter
 =============== ==================================================== ===============================================
 
 ``make`` generates the block from ``specs/feedback_dac.yaml`` and writes its schematic, Magic script, GDS, LEF, DC bench deck and Verilog-A view under ``build/``. The view and the deck are written from templates with the kit's typical values and the switches' characterised on-resistance, as the views of every request are (Views of a request); rows model_agreement and element_model_agreement compare the views of the block and of one element with their extracted cells at tt.

@@ -98,7 +98,7 @@ def test_dac_element_spec():
     assert (steering.device, steering.l, steering.fingers, steering.dummies) == ("pfet_01v8_lvt", 0.35, 2, 1)
 
     assert (element.dump.device, element.dump.w, element.dump.l) == ("pfet_01v8_lvt", 2, 0.35)
-    assert (element.logic_n.device, element.logic_n.w, element.logic_n.l) == ("nfet_01v8", 0.84, 0.18)
+    assert (element.logic_n.device, element.logic_n.w, element.logic_n.l) == ("nfet_01v8", 1, 0.18)
     assert (element.logic_p.device, element.logic_p.w, element.logic_p.l) == ("pfet_01v8", 1.26, 0.15)
 
 
