@@ -16,6 +16,8 @@ decoder         nfet_01v8 1 um, L 0.18, and pfet_01v8 1.26 um, L 0.15,   shared 
                 NAND2
 =============== ======================================================== ==============================
 
+The decoder's nfets are 1 um by 0.18 um rather than 0.84 um at the minimum length, for the reason the feedback DAC's datasheet gives for its gate drive: at ff_cold every point of the steps sweep went through gmin stepping with 0.15 um devices, and 5 of its 208 points do at 0.18 um.
+
 ``make`` generates the block from ``specs/attenuator.yaml`` and writes its schematic, Magic script, GDS, LEF, DC bench deck and Verilog-A view under ``build/``. The generator computes each segment's stripe length from the kit's typical model (body and two heads per stripe) and the tap switch's characterised finger resistance, ``sielay/data/switch_ron.csv``.
 
 Ports
@@ -121,7 +123,7 @@ Steps and trim
 
 The steps bench (``benches/steps.sp``) holds the virtual grounds at 0.9 V and walks every step at every trim word in one dc sweep, each setting at a differential input of +0.6 V and -0.6 V. The slope between the two leaves out the simulator's gmin currents from the n-wells into the taps (design review A6) and the even-order terms. ``benches/steps.py`` takes each setting's level in dB and chooses the words. For each step it takes the word whose step from the step before lies nearest 1.5 dB, and of two words equally near (within 1e-9 dB) the lower. Every word is tried at step 0, and the chain whose worst step error is least is kept. It prints the worst step error after trim (row step_error), the worst with every step at word 2, each step's error both ways, the chosen words and the 0 dB input resistance of each side, and writes the part's trim table (``trim.csv``) into its run folder.
 
-The bench runs on the extracted block with the pieces of each net joined (``benches/attenuator_run.py``), which leaves out the wire resistance, and without the extracted capacitors, which carry no current in a dc sweep (the CI time report gives their cost and the figures' agreement). With the wire resistance in, one run at tt took 174 s of CPU against 19 s joined. In that run the two step errors differed by at most 0.0009 dB, and at word 3 the 0 dB resistance read 200.09 and 200.21 kOhm with the wire resistance and 199.83 kOhm without. ngspice runs from signoff's start-up file less its HSPICE compatibility mode, in which a steps run took 70 s against 17 s; without it, the steps run at tt takes 5,166 newton iterations for its 208 points, 6 of which fall back to gmin stepping (run Q1 of the CI time report). At tt the currents of a 121-point sweep agreed within 5e-8 between the two modes. The figures that rest on picoampere currents do move: in the first full run, made with the compatibility mode, the worst THD read -95.5 dB at ss_cold and -100.05 dB at step 12 of ff_hot, against -95.4 dB and -101.1 dB in run T2, while the worst step errors before and after trim agreed within 0.0001 dB at the seven corners. Under mismatch the two modes draw different samples from the same seed, so the samples of run T2 are those of ngspice's own mode.
+The bench runs on the extracted block with the pieces of each net joined (``benches/attenuator_run.py``), which leaves out the wire resistance, and without the extracted capacitors, which carry no current in a dc sweep (the CI time report gives their cost and the figures' agreement). With the wire resistance in, one run at tt took 174 s of CPU against 19 s joined. In that run the two step errors differed by at most 0.0009 dB, and at word 3 the 0 dB resistance read 200.09 and 200.21 kOhm with the wire resistance and 199.83 kOhm without. ngspice runs from signoff's start-up file less its HSPICE compatibility mode, in which a steps run took 70 s against 17 s, because in that mode ngspice solves every point of a dc sweep as an operating point from scratch (the CI time report). Without it, the steps run at tt takes 3,584 newton iterations for its 208 points and none falls back to gmin stepping, where the decoder with 0.15 um nfets took 5,166 and 6. At tt the currents of a 121-point sweep agreed within 5e-8 between the two modes. The figures that rest on picoampere currents do move: in the first full run, made with the compatibility mode, the worst THD read -95.5 dB at ss_cold and -100.05 dB at step 12 of ff_hot, against -95.4 dB and -101.1 dB in run T2, while the worst step errors before and after trim agreed within 0.0001 dB at the seven corners. Under mismatch the two modes draw different samples from the same seed, so the samples of run T2 are those of ngspice's own mode.
 
 .. image:: attenuator/steps.png
    :alt: step errors at ss_cold, with every step at word 2 and with each step's chosen word

@@ -12,6 +12,8 @@ dump switch     pfet_01v8_lvt, 2 um, L 0.35                          two
 gate drive      nfet_01v8 1 um, L 0.18, pfet_01v8 1.26 um, L 0.15    two NAND2 and an inverter
 =============== ==================================================== ===============================================
 
+The gate drive's nfets are 1 um by 0.18 um, the W/L of a 0.84 um device at the minimum length. At -40 C on the ff corner ngspice does not converge by newton iteration on a minimum-length nfet_01v8 whose gate is high and whose drain is held only by its own channel, as the stack node of a NAND2 is, so every operating point of the elements bench went through gmin stepping at ff_cold. At 0.18 um none does, and the equal W/L keeps the settling figure (the CI time report).
+
 ``make`` generates the block from ``specs/feedback_dac.yaml`` and writes its schematic, Magic script, GDS, LEF, DC bench deck and Verilog-A view under ``build/``. The view and the deck are written from templates with the kit's typical values and the switches' characterised on-resistance, as the views of every request are (Views of a request); rows model_agreement and element_model_agreement compare the views of the block and of one element with their extracted cells at tt.
 
 Ports
