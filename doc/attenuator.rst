@@ -116,7 +116,7 @@ Layout
 
 The 104 stripes of both strings stand in one row at 3.06 um pitch, two dummy stripes tied to vss at each end and a p+ substrate ring with li1 and met1 around them. The left half holds the inp string's segments 0, 12, 1, 11 and so on, alternating with the inn string's, and the right half mirrors it with the sides exchanged, so the two sides share one centroid. All terminals lie at the bottom edge and drop to one met2 channel track per net.
 
-Under the array stand 13 tap columns, each a row with the two tap switches and two rows of its decoder, and the four step inverters at the right. Each tap node rises to the channel on met4, and met3 straps join each column's rows. The block measures 335.2 um by 159.7 um, 53,517 um^2 (run T1).
+Under the array stand 13 tap columns, each a row with the two tap switches and two rows of its decoder, and the four step inverters at the right. Each tap node rises to the channel on met4, and met3 straps join each column's rows. The block measures 335.2 um by 159.8 um, 53,571 um^2 (run T3).
 
 Steps and trim
 --------------
@@ -140,14 +140,14 @@ ff_cold     0.0033 dB      0.0014 dB    229.71 kOhm     0 at every step
 ff_hot      0.0009 dB      0.0009 dB    169.85 kOhm     2 at every step
 =========== ============== ============ =============== ==================================
 
-Every step lies within 0.0054 dB of 1.5 dB after trim at every corner (run T2), a tenth of the limit. At ss_cold the chain of words runs down to word 0 by step 7, because the switch's excess resistance there makes every step short by a little more than one word's change, and the steps after it keep word 0. The 0 dB resistance follows the sheet resistance at the res corners, and row input_resistance holds it at tt alone.
+Every step lies within 0.0054 dB of 1.5 dB after trim at every corner (runs T2 and T3), a tenth of the limit. At ss_cold the chain of words runs down to word 0 by step 7, because the switch's excess resistance there makes every step short by a little more than one word's change, and the steps after it keep word 0. The 0 dB resistance follows the sheet resistance at the res corners, and row input_resistance holds it at tt alone.
 
 The untrimmed step errors at tt agree with the hand figures of the design. On the schematic, with every tap at word 0, 2 and 7, every step lies within 0.0003 dB of the hand value, and the reach of tap 0 from word 0 to word 7 is 0.0398 dB against 0.0399 dB by hand (``test_untrimmed_steps_against_hand``).
 
 Mismatch
 ~~~~~~~~
 
-With the kit's mismatch on and the words chosen per sample, the worst step error of the 40 samples at tt is 0.0042 dB, with a mean of 0.0019 dB. Untrimmed the worst is 0.0118 dB (run T2), inside the 3-sigma bound of 0.017 dB by hand for step 1.
+With the kit's mismatch on and the words chosen per sample, the worst step error of the 40 samples at tt is 0.0037 dB, with a mean of 0.0019 dB. Untrimmed the worst is 0.0112 dB (run T3), inside the 3-sigma bound of 0.017 dB by hand for step 1. Run T2, whose decoder had 0.84 um by 0.15 um nfets, read 0.0042 dB and 0.0118 dB: its extraction lists the devices in another order, so the same seeds drew other mismatch for the MOS devices (the CI time report, Agreement).
 
 .. image:: attenuator/mismatch.png
    :alt: histogram of the worst step error of each mismatch sample, untrimmed and trimmed
@@ -177,7 +177,7 @@ ff_cold     -116.9 dB         0            -170.8 dB
 ff_hot      -101.1 dB         12           -168.7 dB
 =========== ================= ============ ==============
 
-The stretch row is missed at ss_cold (run T2). There the tap switch's on-resistance is largest and its overdrive least, and the third harmonic of its drop is -95.4 dB at step 0, falling with the switch's share at higher steps. At the hot corners the off switches below the selected tap leak into the virtual ground on one half of the input (design review A5), which grows with the step to -101.1 dB at step 12 of ff_hot. Wider tap switches trade one against the other: on the schematic, fingers of 1.5 um give -100.3 dB at ss_cold and -91.7 dB at step 12 of ff_hot, and fingers of 2 um -104.0 dB and -86.9 dB, against -95.4 dB and -101.1 dB at 1 um. The row stays open in ``signoff/pending``.
+The stretch row is missed at ss_cold (runs T2 and T3). There the tap switch's on-resistance is largest and its overdrive least, and the third harmonic of its drop is -95.4 dB at step 0, falling with the switch's share at higher steps. At the hot corners the off switches below the selected tap leak into the virtual ground on one half of the input (design review A5), which grows with the step to -101.1 dB at step 12 of ff_hot. Wider tap switches trade one against the other: on the schematic, fingers of 1.5 um give -100.3 dB at ss_cold and -91.7 dB at step 12 of ff_hot, and fingers of 2 um -104.0 dB and -86.9 dB, against -95.4 dB and -101.1 dB at 1 um. The row stays open in ``signoff/pending``.
 
 A 1 kHz transient of 2 ms with an FFT of the second period gives the same THD as the sweep: -111.85 dB and -111.85 dB at tt, step 0, on the extracted block with its nets joined. Its floor, from a linear 200 kOhm resistor driven alike in the same run, is -214.6 dB. ``test_distortion_against_a_transient`` repeats the comparison on the schematic in every test run, within 3 dB.
 
@@ -189,34 +189,34 @@ Sign-off and results
 =================== ============================================ =============== ================ ===
 row                 condition                                    limit           result           run
 =================== ============================================ =============== ================ ===
-step_error          every step, trim per step, seven corners     0.05 dB         0.0054 dB        T2
-input_resistance    step 0, each side, tt                        190 to 210 kOhm 199.98 kOhm      T2
-step_error_mismatch 40 samples at tt, trim per sample            0.05 dB         0.0042 dB        T2
-thd_1khz            1 kHz, 2.4 Vpp differential, worst step      -100 dB         -95.4 dB, missed T2
-model_agreement     step 5, word 3, 0.6 V differential, tt       1 %             0.075 %          T2
-step_error_tt       row step_error at tt, which the faults rerun 0.05 dB         0.0008 dB        T2
-step_error_ss_1v89  row step_error at ss_cold with vdd 1.89 V    0.05 dB         0.0065 dB        T2
+step_error          every step, trim per step, seven corners     0.05 dB         0.0054 dB        T3
+input_resistance    step 0, each side, tt                        190 to 210 kOhm 199.98 kOhm      T3
+step_error_mismatch 40 samples at tt, trim per sample            0.05 dB         0.0037 dB        T3
+thd_1khz            1 kHz, 2.4 Vpp differential, worst step      -100 dB         -95.4 dB, missed T3
+model_agreement     step 5, word 3, 0.6 V differential, tt       1 %             0.075 %          T3
+step_error_tt       row step_error at tt, which the faults rerun 0.05 dB         0.0008 dB        T3
+step_error_ss_1v89  row step_error at ss_cold with vdd 1.89 V    0.05 dB         0.0065 dB        T3
 =================== ============================================ =============== ================ ===
 
 ======================= ================================================ ==================== ====
 fault                   planted as                                       must fail            run
 ======================= ================================================ ==================== ====
-open_unit               the strap inside segment 7 of the inp string     lvs                  T2
+open_unit               the strap inside segment 7 of the inp string     lvs                  T3
                         left out of the layout
-swapped_taps            two units of the array drawn in each other's     the layout check     T2
+swapped_taps            two units of the array drawn in each other's     the layout check     T3
                         place
-short_segment           the stripes of ap_3 at two thirds of their       step_error_tt        T2
+short_segment           the stripes of ap_3 at two thirds of their       step_error_tt        T3
                         length, in schematic and layout; step 3 reads
                         0.238 dB short
-swapped_decodes         the decoders of taps 5 and 6 take each other's   step_error_tt        T2
+swapped_decodes         the decoders of taps 5 and 6 take each other's   step_error_tt        T3
                         step word
 ======================= ================================================ ==================== ====
 
 A tap switch with a quarter of its width is not planted, because it cannot be drawn: a quarter of the 1 um finger is below the kit's 0.42 um. By hand the trim would still reach it. Every tap would carry about 4.7 kOhm more at tt, which enters a step only through the difference of its two taps' conductances (0.032 dB at step 1), while the trim's reach and its largest step grow fourfold, to 0.16 dB and 0.038 dB at tap 0. The nearest drawable case, the base fingers cut from 8 to 2, was run on the schematic, and its steps stayed within 0.005 dB after trim at tt, ss_cold, ff_cold and ss_hot. The faults that are planted are ones that no word reaches.
 
-Run T1 is ``signoff run signoff/attenuator.toml`` and ``make layout-check`` on the work tree of the commit that added the block, and run T2 ``signoff run signoff/attenuator.toml`` on the work tree of the commit that added the steps and distortion benches, whose run folders ``python3 doc/attenuator/plots.py`` reads for the pictures and the tables above.
+Run T1 is ``signoff run signoff/attenuator.toml`` and ``make layout-check`` on the work tree of the commit that added the block, and run T2 ``signoff run signoff/attenuator.toml`` on the work tree of the commit that added the steps and distortion benches. Run T3 is ``signoff run signoff/attenuator.toml -j 2`` on the work tree of a7f1ea9, whose decoder has the 1 um by 0.18 um nfets (run R2 of the CI time report); it gives every corner figure of T2 at the printed digits, and ``python3 doc/attenuator/plots.py`` reads its run folders for the pictures.
 
 CI
 --
 
-``.ci/run`` on a clean clone of commit 00ef9d8 with an empty HOME, held to 2 cores, passed in 2,762 s (46.0 min). Of that, the tests took 264 s, and the attenuator's specification rows 566 s and its four faults 66 s, beside 1,487 s and 335 s for the feedback DAC's.
+``.ci/run`` on a clean clone of commit 00ef9d8 with an empty HOME, held to 2 cores, passed in 2,762 s (46.0 min). Of that, the tests took 264 s, and the attenuator's specification rows 566 s and its four faults 66 s, beside 1,487 s and 335 s for the feedback DAC's. The CI time report gives the time of each later CI run and where it goes.

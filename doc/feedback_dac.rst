@@ -45,7 +45,7 @@ Under the array the 15 element columns stand in four bands of four (the last hol
 .. image:: feedback_dac/bands.png
    :alt: the four bands of element columns under the array
 
-``make update-views`` draws both pictures from the GDS. The block measures 58.19 um by 661.02 um, 38,637 um^2 (run A), and ``tests/test_cells.py`` holds the generator's own placement to the GDS's bounding box within 0.01 um.
+``make update-views`` draws both pictures from the GDS. The block measures 58.19 um by 661.66 um, 38,675 um^2 (run L), and ``tests/test_cells.py`` holds the generator's own placement to the GDS's bounding box within 0.01 um.
 
 Layout check
 ------------
@@ -73,24 +73,24 @@ The table is also solved directly with ``numpy.linalg.solve`` (equations 6.1 to 
 Results
 -------
 
-Every figure of the table is from run A, on the extracted block.
+Every figure of the table is from run L, on the extracted block.
 
 ==================== ===================================== =========== ============ ======================
 row                  figure                                limit       worst        at
 ==================== ===================================== =========== ============ ======================
 unit_current         mean element step                     445 to 492  468.97 nA    tt
 unit_mismatch        element variance, mean of 40 samples  0.04 %^2    0.0146 %^2   every corner
-switch_error         drop across the conducting switch     0.1 %       0.0778 %     ss_cold
+switch_error         drop across the conducting switch     0.1 %       0.0779 %     ss_cold
 switch_error_ss_1v89 the same at vdd 1.89 V                0.1 %       0.0900 %     ss_cold
-calibrated_error     corrected over uncorrected code error 0.125       0.1015       ss_cold, sample 13
-calibrated_error_tt  the same, typical samples only        0.125       0.0566       tt, sample 13
-area                 block area                            40,000 um^2 38,637 um^2
-settling             element current within 0.1 %          50 ns       39.04 ns     ss_hot
+calibrated_error     corrected over uncorrected code error 0.125       0.1045       ss_cold, sample 16
+calibrated_error_tt  the same, typical samples only        0.125       0.0446       tt, sample 13
+area                 block area                            40,000 um^2 38,675 um^2
+settling             element current within 0.1 %          50 ns       38.94 ns     ss_hot
 ==================== ===================================== =========== ============ ======================
 
 Row calibrated_error_tt, the project's own, holds the typical samples of calibrated_error, so that the short-resistor fault is judged on 40 runs rather than 280. The settling figure the design must meet is under Settling.
 
-The calibrated-error figure is 0.051 to 0.057 at the other corners. Its worst sample is set by the currents that disabled elements still give, up to 0.025 nA (about 5e-5 D), which enter the measured differences but not the code levels. Most of that current comes from the outp and outn wiring, up to 231 Ohm from the pin to a switch, through which one element's current moves the bus voltage that the others see (run G):
+The calibrated-error figure is 0.041 to 0.055 at the other corners. Its worst sample is set by the currents that disabled elements still give, up to 0.025 nA (about 5e-5 D), which enter the measured differences but not the code levels. A sample's figure also moves with the mismatch that its MOS devices draw: the same extraction with its MOS devices listed in another order reads 0.0373 where it read 0.0177 in one sample at ss_cold. It moves by one field step, too, where a field lies within a femtoampere of a rounding boundary: run T1 of the CI time report, of the same code as run L, reads 0.1008 for the worst sample (the CI time report, Agreement). Most of the residual current comes from the outp and outn wiring, up to 231 Ohm from the pin to a switch, through which one element's current moves the bus voltage that the others see (run G, on the block with the earlier gate drive of 0.84 um by 0.15 um nfets, whose samples drew other mismatch for the MOS devices):
 
 =========== ============ ================= =========
 sample      nets joined  largest residual  cal_ratio
@@ -109,7 +109,7 @@ The 0.014 nA that stays at ss_cold with every wire resistance removed comes from
 .. image:: feedback_dac/code_error.png
    :alt: code error of the sample at tt with the largest one, before and after calibration
 
-Both pictures are from run A. The element sigma at tt, about 0.12 %, is what the kit's mismatch coefficient predicts.
+Both pictures are from run L. The element sigma at tt, about 0.12 %, is what the kit's mismatch coefficient predicts.
 
 Settling
 --------
@@ -123,21 +123,21 @@ The extraction lumps each stripe's substrate capacitance at its two ends, which 
 ======== ============ ============================ =========
 corner   extracted    16 segments less 2 pieces    carried
 ======== ============ ============================ =========
-tt       37.19        +4.39                        41.58
+tt       37.21        +4.39                        41.60
 tt_cold  36.35        +5.05                        41.40
-tt_hot   37.73        +4.27                        42.00
-ss_cold  35.72        +6.78                        42.50
-ss_hot   39.04        +7.04                        46.08
-ff_cold  35.51        +3.24                        38.75
-ff_hot   35.80        +2.79                        38.59
+tt_hot   37.76        +4.27                        42.03
+ss_cold  35.63        +6.78                        42.41
+ss_hot   38.94        +7.04                        45.98
+ff_cold  35.57        +3.24                        38.81
+ff_hot   35.90        +2.79                        38.69
 ======== ============ ============================ =========
 
-Figures are in ns, extracted from run A and differences from run B. The worst, 46.1 ns at ss_hot, meets the row's 50 ns, and an edge after a 400 ns hold carries 46.7 ns there, 39.23 ns extracted and 7.43 ns of difference (run F). The design review asks the two to agree within 5 ns, which they do not at tt_cold, ss_cold and ss_hot, so that item is open in ``signoff/pending``. The figure is set mostly by the inner-node capacitance, which the conducting switch charges while the virtual ground settles.
+Figures are in ns, extracted from run L and differences from run B, whose schematic had the earlier gate drive of 0.84 um by 0.15 um nfets. The worst, 46.0 ns at ss_hot, meets the row's 50 ns, and with the earlier gate drive an edge after a 400 ns hold carried 46.7 ns there, 39.23 ns extracted and 7.43 ns of difference (run F). The design review asks the two to agree within 5 ns, which they do not at tt_cold, ss_cold and ss_hot, so that item is open in ``signoff/pending``. The figure is set mostly by the inner-node capacitance, which the conducting switch charges while the virtual ground settles.
 
 .. image:: feedback_dac/settling.png
    :alt: own current of elements 0 and 7 around the rising and the falling edge of the second period at ss_hot, with the 0.1 % band
 
-The picture shows the own currents around both judged edges at ss_hot (run D).
+The picture shows the own currents around both judged edges at ss_hot (run M).
 
 ``python3 doc/settling/compare.py hand`` puts ideal elements into the bench, against tau = (C + 15 Cn) / (C wt + 1/Rin) and an own-current tail of dV (1/R - Cn/tau) exp(-t/tau) (run B):
 
@@ -218,7 +218,7 @@ In G2 the only points under the hand-sized area that the generator draws are 12 
 CI budget
 ---------
 
-``.ci/run`` passed in 2,186 s (36.4 min) on 2 cores against 60 min (run H), 1,611 s of it the DAC configuration's spec check and 406 s its six faults; in run A it had taken 1,948 s. Since then ``benches/elements_run.py`` runs the elements bench on the extracted block without its capacitors, which carry no current in the dc sweep, and a typical elements run takes 3.9 s of CPU where it took 6.8 s, and 10.2 s at ff_cold, where every point of the sweep falls back to gmin stepping. The CI time report gives the time of each later CI run and where it goes.
+``.ci/run`` passed in 2,186 s (36.4 min) on 2 cores against 60 min (run H), 1,611 s of it the DAC configuration's spec check and 406 s its six faults; in run A it had taken 1,948 s. The CI time report gives the time of each later CI run and where it goes. Since then the elements bench runs on the extracted block without its capacitors, which carry no current in the dc sweep, and the gate drive's nfets are 0.18 um long, so no point of an elements run falls back to gmin stepping: a typical run takes about 4.5 s of CPU, and one at ff_cold about as much, where with 0.15 um nfets every point there went through gmin stepping.
 
 Runs
 ----
@@ -240,6 +240,8 @@ S1  2026-12-23 none    ``python3 study/dac_study.py study`` with 48 trials on th
 W1  2026-12-23 none    ``signoff run signoff/dac.toml`` on a scratch copy with G1's best written by ``dac_study.py winner``, ``make characterisation`` and ``make update-views``
 G2  2026-12-23 b000b65 ``python3 study/dac_study.py grid``, which wrote ``study/grid.csv``
 S2  2026-12-23 b000b65 ``python3 study/dac_study.py study``, which wrote ``study/trials.csv``
+L   2026-12-25 a7f1ea9 ``signoff run signoff/dac.toml -j 2`` on the work tree (run R2 of the CI time report)
+M   2026-12-25 13cc803 ``signoff sim signoff/dac.toml settling`` on the work tree
 === ========== ======= ===========================================================================================
 
-Runs F and G used scratch copies that are not committed. The settling deck's working lines are the same in every commit named. ``python3 doc/feedback_dac/plots.py`` redraws the result pictures from the folders of runs A and D, and needs matplotlib (``doc/requirements.txt``).
+Runs F and G used scratch copies that are not committed. The settling deck's working lines are the same in every commit named. ``python3 doc/feedback_dac/plots.py`` redraws the result pictures from the folders of runs L and M, and needs matplotlib (``doc/requirements.txt``).
