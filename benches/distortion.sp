@@ -38,7 +38,7 @@ let supply = @vvdd[dc]
 
 * a point whose newton search fails from the point before gets an operating point from scratch, whose own
 * newton search then fails as well; noopiter sends it to gmin stepping at once instead of after another 100
-* iterations (every point at ff_cold failed so while the decoder's nfets were 0.15 um long)
+* iterations (51 of the 533 points at ff_cold failed so while the decoder's nfets were 0.15 um long)
 option noopiter
 dc vpoint 0 532 1
 

@@ -224,7 +224,7 @@ step_error_db       4e-7 dB, every trim word and r0_kohm the same         0.0045
 thd_db              0.0001 dB; a single step's THD within 0.0026 dB       1.2 dB at tt
 =================== ===================================================== ==========================================
 
-Under mismatch the samples of R2 are other parts than those of R1 with the same seeds. A sample's figures depend on the order in which the extraction lists the devices, and the new layout is extracted in another order: the MOS devices draw other mismatch, while the resistors keep theirs, so the element values of a sample move by up to 0.030 nA (ss_cold sample 32) against an element sigma of about 0.66 nA. Two probes on R1's extraction show it (run Q2). With only the nfets' length edited to 0.18 um in the netlist, every element value and residual of tt sample 13 is the same to 0.01 pA. With its 360 MOS devices listed in reverse order and nothing else changed, ss_cold sample 16 reads cal_ratio 0.0373 where it read 0.0177, and its element values move by up to 5 pA.
+Under mismatch the samples of R2 are other parts than those of R1 with the same seeds. A sample's figures depend on the order in which the extraction lists the devices, and the new layout is extracted in another order: the MOS devices draw other mismatch, while the resistors keep theirs, so the element values of a sample move by up to 0.030 nA (ss_cold sample 32) against an element sigma of about 0.66 nA. Two probes on extractions of the earlier layout show it (run Q2). With only the nfets' length edited to 0.18 um in the netlist, every element value and residual of tt sample 13 is the same to 0.01 pA. With its 360 MOS devices listed in reverse order and nothing else changed, ss_cold sample 16 reads cal_ratio 0.0373 where it read 0.0177, and its element values move by up to 5 pA.
 
 cal_ratio of a sample moves with those picoampere currents by up to 0.087 (ss_cold sample 16, 0.0177 to 0.1045), so it is compared as a set:
 
@@ -242,7 +242,7 @@ ff_hot      0.0574, sample 13     0.0532, sample 13
 
 The pooled element variance of row unit_mismatch is 0.01459 to 0.01461 %^2 at every corner in both runs. The attenuator's stretch row step_error_mismatch reads 0.00421 dB (sample 39) before and 0.00374 dB (sample 2) after. In tt sample 13 the residuals of the disabled elements moved by up to 3.1 pA and the element values by up to 4.3 pA, against 7.2 pA of one field step.
 
-Two runs of the same code do not give the same cal_ratio either. Runs R2 and T1 extracted the same layout with the wire pieces named differently, their element values differ by up to 1 fA, and 16 of the 280 samples read cal_ratio more than 1e-5 apart, a field rounded the other way, by up to 0.0047 (tt_hot sample 18, 0.0376 in R2 and 0.0423 in T1). The worst at ss_cold reads 0.1045 in R2 and 0.1008 in T1, both sample 16.
+Two runs of the same code do not give the same cal_ratio either. Runs R2 and T1 extracted the same layout with the wire pieces named differently, their element values differ by up to 1 fA, and 16 of the 280 samples read cal_ratio more than 1e-5 apart, by up to 0.0047 (tt_hot sample 18, 0.0376 in R2 and 0.0423 in T1), steps of the size that one field rounded the other way gives. The worst at ss_cold reads 0.1045 in R2 and 0.1008 in T1, both sample 16.
 
 Budget
 ------

@@ -51,7 +51,7 @@ The table keeps the faults found in the release-1 plan before design work began,
      - The CI budget left out the second pass of the Monte Carlo rows that the calibrated-error fault makes.
      - medium
      - Budget of 560 elements runs, all DC points in one ngspice run.
-     - ``benches/elements.sp`` holds all 31 points in one ngspice run: one dc sweep walks the 16 codes and the 15 removals, and each point's search starts from the solution of the point before. ``benches/elements_run.py`` runs it on the extracted block without its capacitors, which carry no current at dc. The measured CI time is in the CI time report.
+     - ``benches/elements.sp`` holds all 31 points in one ngspice run: one dc sweep walks the 16 codes and the 15 removals in one load of the netlist, and under the compatibility mode of signoff's start-up file ngspice solves each point from scratch. ``benches/elements_run.py`` runs it on the extracted block without its capacitors, which carry no current at dc. The measured CI time is in the CI time report.
    * - 9
      - A calibration offset of +4 in element units moved the code by 2, and code 7 still occurred.
      - medium
