@@ -25,9 +25,10 @@ R2  2026-12-25 a7f1ea9         the same, beside R1
 Q2  2026-12-25                 probes: copies of run folders of R1 and R2 rerun on one core, and the decks of this report
 T1  2026-12-25 13cc803 1,983 s nothing
 T2  2026-12-25 13cc803 2,219 s nothing
+T4  2026-12-25 45758df 2,628 s nothing
 === ========== ======= ======= =====================================================================================
 
-Runs T1 and T2 of 13cc803, which holds every cut below, took 1,983 s and 2,219 s with the machine to themselves, under the 40-minute target of 2,400 s. Before the gate drive's nfets were lengthened no run had shown the target: the fastest, G1, took 2,585 s (43.1 minutes) with the machine to itself, and G2 of the next commit, a document change, 2,716 s. Run T0 was of the first form of that change, 0.84 um by 0.18 um nfets, which the final form replaced to keep the settling figure (Cuts); its benches cost the same. Runs F1 and F2 had bypass in the steps and distortion sweeps, and the steps run at ff_cold read a step error of 26.05 dB against 0.0014 dB, so row step_error failed and bypass was taken out again (Tried and not taken). Runs P2 and P3 were made on branch commits with the trees of ab20f16 and 0c97b8e. The clean-clone run of 73cb063 that opened this work took 3,564 s with the configurations one after the other: the DAC's spec check 1,974 s, its faults 417 s, the attenuator's spec check 778 s and the tests 260 s on one core. On this machine the same ngspice run takes up to twice as long when the other cores are busy, so runs are compared only where they ran alike, and the instruction counts of valgrind's callgrind decide where a cut is smaller than that spread.
+Runs T1 and T2 of 13cc803, which holds every cut below, took 1,983 s and 2,219 s with the machine to themselves, under the 40-minute target of 2,400 s. Run T4 of 45758df, which differs from 13cc803 in comments and documents only, took 2,628 s with the machine as quiet: its tests took 504 s and the DAC's spec check 2,286 s, against 216 s and 1,751 s in T1. The machine alone moves a run by a third, so the target is met with little room. Before the gate drive's nfets were lengthened no run had shown the target: the fastest, G1, took 2,585 s (43.1 minutes) with the machine to itself, and G2 of the next commit, a document change, 2,716 s. Run T0 was of the first form of that change, 0.84 um by 0.18 um nfets, which the final form replaced to keep the settling figure (Cuts); its benches cost the same. Runs F1 and F2 had bypass in the steps and distortion sweeps, and the steps run at ff_cold read a step error of 26.05 dB against 0.0014 dB, so row step_error failed and bypass was taken out again (Tried and not taken). Runs P2 and P3 were made on branch commits with the trees of ab20f16 and 0c97b8e. The clean-clone run of 73cb063 that opened this work took 3,564 s with the configurations one after the other: the DAC's spec check 1,974 s, its faults 417 s, the attenuator's spec check 778 s and the tests 260 s on one core. On this machine the same ngspice run takes up to twice as long when the other cores are busy, so runs are compared only where they ran alike, and the instruction counts of valgrind's callgrind decide where a cut is smaller than that spread.
 
 Where the time goes
 -------------------
