@@ -78,15 +78,18 @@ Every figure of the table is from run L, on the extracted block.
 ==================== ===================================== =========== ============ ======================
 row                  figure                                limit       worst        at
 ==================== ===================================== =========== ============ ======================
-unit_current         mean element step                     445 to 492  468.97 nA    tt
+unit_current         mean element step                     445 to 492  468.97 nA    tt alone
 unit_mismatch        element variance, mean of 40 samples  0.04 %^2    0.0146 %^2   every corner
 switch_error         drop across the conducting switch     0.1 %       0.0779 %     ss_cold
 switch_error_ss_1v89 the same at vdd 1.89 V                0.1 %       0.0900 %     ss_cold
-calibrated_error     corrected over uncorrected code error 0.125       0.1045       ss_cold, sample 16
+calibrated_error     corrected over uncorrected code error 0.125       0.1045       ss_cold, sample 16 of 40
 calibrated_error_tt  the same, typical samples only        0.125       0.0446       tt, sample 13
 area                 block area                            40,000 um^2 38,675 um^2
-settling             element current within 0.1 %          50 ns       38.94 ns     ss_hot
+settling             element current within 0.1 %,         50 ns       38.94 ns     ss_hot
+                     code step of two
 ==================== ===================================== =========== ============ ======================
+
+The element current follows the sheet resistance at the res corners (about 15 %), as the modulator's input resistors do, so row unit_current is held at tt alone. The calibrated-error figure is the worst of the 40 samples that CI runs at each corner. Samples beyond those 40 at ss_cold miss the row, so it stays in ``signoff/pending`` until a run of the further samples meets it.
 
 Row calibrated_error_tt, the project's own, holds the typical samples of calibrated_error, so that the short-resistor fault is judged on 40 runs rather than 280. The settling figure the design must meet is under Settling.
 
@@ -114,7 +117,7 @@ Both pictures are from run L. The element sigma at tt, about 0.12 %, is what the
 Settling
 --------
 
-``benches/settling.sp`` drives a behavioural first integrator (82 dB, 33.7 MHz, 200 kOhm, 4 pF per side) from the extracted block, with elements 0 and 7 toggling at 1.536 MHz. A replay instance of each has the element disabled and its outputs driven by copies of the virtual grounds, so the difference of the two is the element's own current. ``benches/settling.py`` judges both edges of the second period, after the first has brought the toggling into its periodic state, from the 50 % point of the data edge until each output's own current stays within 0.1 % of its final value.
+``benches/settling.sp`` drives a behavioural first integrator (82 dB, 33.7 MHz, 200 kOhm, 4 pF per side) from the extracted block, with elements 0 and 7 toggling at 1.536 MHz, a code step of two elements between codes 6 and 8. A replay instance of each has the element disabled and its outputs driven by copies of the virtual grounds, so the difference of the two is the element's own current. ``benches/settling.py`` judges both edges of the second period, after the first has brought the toggling into its periodic state, from the 50 % point of the data edge until each output's own current stays within 0.1 % of its final value.
 
 ``benches/settling_run.py`` joins the pieces of every extracted net, which keeps the capacitance and drops the wire resistance. A corner then takes about 90 s instead of 10 to 20 min and reads within 0.16 ns of the block with its wire resistance (runs A and E).
 
@@ -133,6 +136,8 @@ ff_hot   35.90        +2.79                        38.69
 ======== ============ ============================ =========
 
 Figures are in ns, extracted from run L and differences from run B, whose schematic had the earlier gate drive of 0.84 um by 0.15 um nfets. The worst, 46.0 ns at ss_hot, meets the row's 50 ns, and with the earlier gate drive an edge after a 400 ns hold carried 46.7 ns there, 39.23 ns extracted and 7.43 ns of difference (run F). The design review asks the two to agree within 5 ns, which they do not at tt_cold, ss_cold and ss_hot, so that item is open in ``signoff/pending``. The figure is set mostly by the inner-node capacitance, which the conducting switch charges while the virtual ground settles.
+
+The figures hold for a code step of two. A larger step shifts the virtual grounds further, and the element current takes longer to follow the shift to within 0.1 %. A full-scale code step (0 to 15), which the loop makes only in overload, settles later than 50 ns, and code steps of three and four, which the loop makes below overload, are not held by these figures.
 
 .. image:: feedback_dac/settling.png
    :alt: own current of elements 0 and 7 around the rising and the falling edge of the second period at ss_hot, with the 0.1 % band
