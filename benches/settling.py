@@ -1,9 +1,9 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
-ELEMENTS = (0, 7)
 OUTPUTS = ("p", "n")
 STARTUP_PERIODS = 1
 JUDGED_PERIODS = 1
@@ -20,6 +20,11 @@ class Unjudged(Exception):
     pass
 
 
+def elements(names):
+    """The elements whose own current is among the names, as own{k}p or own{k}n, in increasing order."""
+    return sorted({int(found[1]) for name in names if (found := re.fullmatch(r"own(\d+)[pn]", name))})
+
+
 def read(path):
     path = Path(path)
     if not path.is_file():
@@ -31,8 +36,11 @@ def read(path):
         raise Unjudged(f"{path} is empty")
 
     names = lines[0].split()
-    wanted = ["time", *(f"v(d_{element})" for element in ELEMENTS),
-              *(f"own{element}{output}" for element in ELEMENTS for output in OUTPUTS)]
+    judged = elements(names)
+    if not judged:
+        raise Unjudged(f"{path}: the header names no element's own current (own0p and own0n with v(d_0), for example)")
+    wanted = ["time", *(f"v(d_{element})" for element in judged),
+              *(f"own{element}{output}" for element in judged for output in OUTPUTS)]
     if absent := [name for name in wanted if name not in names]:
         raise Unjudged(f"{path}: the header lacks {', '.join(absent)}")
 
@@ -117,8 +125,11 @@ def settle(time, current, edge, following):
 
 def judge(waveform):
     time = waveform["time"]
+    judged = elements(waveform)
+    if not judged:
+        raise Unjudged("the waveform holds no element's own current")
     figures, finals = {}, {}
-    for element in ELEMENTS:
+    for element in judged:
         crossings = edges(time, waveform[f"v(d_{element})"])
         if len(crossings) != EDGES:
             raise Unjudged(f"d_{element} has {len(crossings)} edges where the deck makes {EDGES}, so the waveform is cut short")
@@ -157,12 +168,13 @@ def judge(waveform):
 
 
 def report(figures, finals):
+    judged = sorted({element for element, _, _ in figures})
     lines = [f"settle_ns = {1e9 * max(max(values) for values in figures.values()):.3f}"]
-    for element in ELEMENTS:
+    for element in judged:
         for direction in ("rise", "fall"):
             worst = max(max(figures[element, output, direction]) for output in OUTPUTS)
             lines.append(f"settle_e{element}_{direction}_ns = {1e9 * worst:.3f}")
-    for element in ELEMENTS:
+    for element in judged:
         own = [abs(value) for key, values in finals.items() if key[0] == element for value in values]
         lines.append(f"own_current_e{element}_na = {1e9 * sum(own) / len(own):.3f}")
     return lines

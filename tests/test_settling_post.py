@@ -9,7 +9,8 @@ import pytest
 ROOT = Path(__file__).parents[1]
 SCRIPT = ROOT / "benches" / "settling.py"
 CASES = Path(__file__).parent / "cases"
-NAMES = ("rise_inside", "rise_outside", "fall_inside", "fall_outside", "worst_first", "worst_last", "never", "drift")
+NAMES = ("rise_inside", "rise_outside", "fall_inside", "fall_outside", "worst_first", "worst_last", "never", "drift",
+         "alone_above_inside", "alone_above_outside", "alone_below_inside", "alone_below_outside")
 
 # the generator's exponentials cross the band between 1 ns samples, and the chord puts the crossing 12 ps late
 TOLERANCE = 0.05
@@ -92,6 +93,74 @@ def test_worst_of_elements_outputs_and_edges(name, worst):
     expected = {"settle_e0_rise_ns": 33, "settle_e0_fall_ns": 35, "settle_e7_rise_ns": 34, "settle_e7_fall_ns": 36}
     expected[worst] = 42
     assert edges(found) == pytest.approx(expected, abs=TOLERANCE)
+
+
+def test_printed_lines_of_elements_0_and_7():
+    done = post(CASES / "settling_worst_last.txt")
+
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split("\n") == [
+        "settle_ns = 42.000",
+        "settle_e0_rise_ns = 33.000",
+        "settle_e0_fall_ns = 35.000",
+        "settle_e7_rise_ns = 34.000",
+        "settle_e7_fall_ns = 42.000",
+        "own_current_e0_na = 234.400",
+        "own_current_e7_na = 233.900",
+        "",
+    ]
+
+
+def test_columns_in_another_order(tmp_path):
+    lines = (CASES / "settling_worst_first.txt").read_text().split("\n")
+    order = [0, 2, 1, 5, 6, 3, 4]
+    swapped = [" ".join(line.split()[index] for index in order) for line in lines[:-1]]
+    done = post(cut(tmp_path, "settling.txt", "\n".join(swapped) + "\n"))
+
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == post(CASES / "settling_worst_first.txt").stdout
+
+
+# element 0 alone, as the deck of a code step of four writes it, with its tail above or below the final value
+
+@pytest.mark.parametrize("name, edge, expected", [
+    ("alone_above_inside", "settle_e0_rise_ns", 49.6),
+    ("alone_above_outside", "settle_e0_rise_ns", 50.4),
+    ("alone_below_inside", "settle_e0_fall_ns", 49.6),
+    ("alone_below_outside", "settle_e0_fall_ns", 50.4),
+])
+def test_element_alone_near_the_row(name, edge, expected):
+    found = figures(CASES / f"settling_{name}.txt")
+
+    assert set(found) == {"settle_ns", "settle_e0_rise_ns", "settle_e0_fall_ns", "own_current_e0_na"}
+    assert found["settle_ns"] == pytest.approx(expected, abs=TOLERANCE)
+    assert (found["settle_ns"] < 50) == (expected < 50)
+    assert found[edge] == found["settle_ns"]
+    other = next(value for key, value in edges(found).items() if key != edge)
+    assert other == pytest.approx(20, abs=TOLERANCE)
+    assert found["own_current_e0_na"] == pytest.approx(234.4, abs=1e-3)
+
+
+def test_element_alone_garbled(tmp_path):
+    lines = (CASES / "settling_alone_below_outside.txt").read_text().split("\n")
+    lines[120] = lines[120].replace("e-07", "e-0-7", 1)
+    refused(cut(tmp_path, "settling.txt", "\n".join(lines)), "line 121 is garbled")
+
+
+def test_element_alone_cut_short(tmp_path):
+    text = (CASES / "settling_alone_above_outside.txt").read_text()
+    refused(cut(tmp_path, "settling.txt", text[:len(text) * 2 // 3]), "cut short")
+
+
+def test_element_alone_without_its_data_line(tmp_path):
+    text = (CASES / "settling_alone_above_inside.txt").read_text().replace("v(d_0)", "v(d_1)", 1)
+    refused(cut(tmp_path, "settling.txt", text), "the header lacks v(d_0)")
+
+
+def test_header_names_no_own_current(tmp_path):
+    text = (CASES / "settling_alone_above_inside.txt").read_text()
+    text = text.replace("own0p", "cur0p", 1).replace("own0n", "cur0n", 1)
+    refused(cut(tmp_path, "settling.txt", text), "the header names no element's own current")
 
 
 def test_signoff_folder(tmp_path):

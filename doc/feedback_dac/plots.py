@@ -113,7 +113,7 @@ def draw_settling(plt, runs, judged):
     figure, panels = plt.subplots(1, 2, figsize=(9, 3.5), sharey=True)
     for panel, (edge, direction) in zip(panels, judged_edges):
         window = (time > edge - 5e-9) & (time < edge + 80e-9)
-        for element in settling.ELEMENTS:
+        for element in settling.elements(waveform):
             for output in settling.OUTPUTS:
                 final = finals[element, output, direction][-1]
                 own = np.array(waveform[f"own{element}{output}"])

@@ -54,18 +54,21 @@ def current(moment, element, output, shapes, drift):
     index = passed[-1]
     settled = final(element, output, index, drift)
     direction = "rise" if index % 2 == 0 else "fall"
-    tau, taken = shapes.get((element, output, direction), usual)
+    tau, taken, *side = shapes.get((element, output, direction), usual)
     amplitude = band * abs(settled) * math.exp(taken / tau)
+    if side == ["below"]:
+        amplitude = -amplitude
     return settled + amplitude * math.exp(-(moment - marks[index]) / tau)
 
 
-def write(folder, name, shapes=None, drift=0.0):
+def write(folder, name, shapes=None, drift=0.0, elements=(0, 7)):
     shapes = shapes or {}
-    names = ["time", "v(d_0)", "v(d_7)", "own0p", "own0n", "own7p", "own7n"]
+    names = ["time", *(f"v(d_{element})" for element in elements),
+             *(f"own{element}{output}" for element in elements for output in "pn")]
     lines = [" " + "  ".join(names)]
     for moment in grid():
-        values = [moment, data(moment), data(moment)]
-        values += [current(moment, element, output, shapes, drift) for element in (0, 7) for output in "pn"]
+        values = [moment, *(data(moment) for _ in elements)]
+        values += [current(moment, element, output, shapes, drift) for element in elements for output in "pn"]
         lines.append(" " + "  ".join(f"{value:.9e}" for value in values))
     (folder / f"settling_{name}.txt").write_text("\n".join(lines) + "\n")
 
@@ -89,6 +92,12 @@ def main(folder=here):
 
     # final values that move by 0.03 % a period, three tenths of the band
     write(folder, "drift", drift=3e-4)
+
+    # element 0 alone, as after a code step of four, with its tail above or below the final value
+    write(folder, "alone_above_inside", {(0, "p", "rise"): (10e-9, 49.6e-9)}, elements=(0,))
+    write(folder, "alone_above_outside", {(0, "p", "rise"): (10e-9, 50.4e-9)}, elements=(0,))
+    write(folder, "alone_below_inside", {(0, "n", "fall"): (10e-9, 49.6e-9, "below")}, elements=(0,))
+    write(folder, "alone_below_outside", {(0, "n", "fall"): (10e-9, 50.4e-9, "below")}, elements=(0,))
 
 
 if __name__ == "__main__":
