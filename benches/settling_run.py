@@ -1,13 +1,17 @@
-"""The settling bench on the extracted feedback_dac, for signoff's command bench.
+"""A settling bench on the extracted feedback_dac, for signoff's command bench.
 
 signoff runs this once a corner with SIGNOFF_HEADER (models, temperature and supply of the corner),
 SIGNOFF_NETLIST (the extracted cells) and SIGNOFF_DIR (the run folder) set. The deck is
-benches/settling.sp; the block is the extracted one with the pieces of each net joined, so that the
-wire resistance drops out and every extracted capacitance stays, as signoff's capacitance-only
-extraction gives it. With the wire resistance in, one corner took 10 to 20 min of CPU for three
-instances of the block, against about 90 s joined, and the two read within 0.16 ns of each other
-(the feedback DAC datasheet, Settling). The figures are printed as benches/settling.py prints them.
+benches/settling.sp unless another is given; the block is the extracted one with the pieces of each
+net joined, so that the wire resistance drops out and every extracted capacitance stays, as signoff's
+capacitance-only extraction gives it. With the wire resistance in, one corner took 10 to 20 min of CPU
+for three instances of the block, against about 90 s joined, and the two read within 0.16 ns of each
+other (the feedback DAC datasheet, Settling). With --segments N, every res_xhigh_po stripe becomes N
+kit devices in series, which spreads along the stripe the substrate capacitance that the extraction
+puts at its two ends. The figures are printed as benches/settling.py prints them.
 """
+import argparse
+import math
 import os
 import re
 import subprocess
@@ -18,6 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import settling  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "settling.sp"
+STRIPE = re.compile(r"(?i)sky130_fd_pr__res_xhigh_po(_\w+)?")
 # what ngspice prints when a run is void; a failed run may still exit 0
 FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no simulations run")
 
@@ -91,6 +96,55 @@ def without_capacitors(text):
     return "\n".join(lines), left_out
 
 
+def split(text, segments):
+    """The netlist with every res_xhigh_po stripe as segments kit devices in series, each of l / segments and on
+    the stripe's own substrate net; one segment leaves every stripe as it is.
+
+    Returns the netlist and the count of stripes."""
+    if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
+        raise Failed(f"a stripe is split into a whole number of segments of at least 1, not {segments!r}")
+    lines = text.split("\n")
+    taken = {word.lower() for line in lines for word in line.split() if "=" not in word}
+
+    result, stripes = [], 0
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        others = [word for word in words[1:] if "=" not in word]
+        if not words or words[0][0] not in "xX" or not others or not STRIPE.fullmatch(others[-1]):
+            result.append(line)
+            continue
+        name, model = words[0], others[-1]
+        nets, settings = others[:-1], [word for word in words[1:] if "=" in word]
+        if len(nets) != 3:
+            raise Failed(f"netlist line {number}: stripe {name} has {len(nets)} nets where the kit device has 3: {line[:80]!r}")
+        lengths = [index for index, word in enumerate(settings) if word.lower().startswith("l=")]
+        if len(lengths) != 1:
+            raise Failed(f"netlist line {number}: stripe {name} needs exactly one l: {line[:80]!r}")
+        value = settings[lengths[0]][2:]
+        try:
+            length = float(value)
+        except ValueError:
+            length = math.nan
+        if not (math.isfinite(length) and length > 0):
+            raise Failed(f"netlist line {number}: stripe {name} has l={value}, which is not a positive number")
+        stripes += 1
+        if segments == 1:
+            result.append(line)
+            continue
+
+        inner = [f"{name}_s{index}" for index in range(1, segments)]
+        devices = [f"{name}_{index}" for index in range(segments)]
+        if clash := [word for word in inner + devices if word.lower() in taken]:
+            raise Failed(f"netlist line {number}: the segments of stripe {name} would take the name {clash[0]}, which the netlist already uses")
+        nodes = [nets[0], *inner, nets[1]]
+        settings[lengths[0]] = f"l={length / segments:.9g}"
+        result += [" ".join([devices[index], nodes[index], nodes[index + 1], nets[2], model, *settings])
+                   for index in range(segments)]
+    if not stripes:
+        raise Failed("the netlist holds no res_xhigh_po stripe to split")
+    return "\n".join(result), stripes
+
+
 def deck(corner, header, cells, path=DECK):
     """A bench deck, benches/settling.sp unless given, under the corner's header; its own supply line gives way
     to the header's."""
@@ -118,31 +172,40 @@ def simulate(folder, name, environment=None):
                      f"{', ' + found[0].strip() if found else ''}); see {folder / 'ngspice.log'}")
 
 
-def run():
+def run(path=DECK, segments=1):
     folder = Path(environment("SIGNOFF_DIR"))
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    for path in (header, netlist):
-        if not path.is_file():
-            raise Failed(f"{path} is missing")
+    path = Path(path)
+    for given in (header, netlist, path):
+        if not given.is_file():
+            raise Failed(f"{given} is missing")
 
     joined, dropped, kept = join(netlist.read_text())
+    summary = f"{dropped} wire resistors left out, {kept} capacitors kept"
+    if segments != 1:
+        joined, stripes = split(joined, segments)
+        summary += f", each of {stripes} res_xhigh_po stripes as {segments} segments"
     (folder / "joined.spice").write_text(f"* {netlist.name} with each net's pieces joined by benches/settling_run.py:"
-                                         f" {dropped} wire resistors left out, {kept} capacitors kept\n" + joined)
-    (folder / "settling.sp").write_text(deck(corner, header, folder / "joined.spice"))
+                                         f" {summary}\n" + joined)
+    (folder / path.name).write_text(deck(corner, header, folder / "joined.spice", path))
     (folder / "settling.txt").unlink(missing_ok=True)
 
-    simulate(folder, "settling.sp")
+    simulate(folder, path.name)
     try:
         return settling.report(*settling.judge(settling.read(folder / "settling.txt")))
     except settling.Unjudged as error:
         raise Failed(str(error)) from None
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="settling_run.py", description="a settling deck on the extracted feedback_dac")
+    parser.add_argument("deck", nargs="?", default=DECK, type=Path, help="the deck, benches/settling.sp by default")
+    parser.add_argument("--segments", type=int, default=1, help="kit devices in series for each res_xhigh_po stripe")
+    given = parser.parse_args(arguments)
     try:
-        lines = run()
+        lines = run(given.deck, given.segments)
     except Failed as error:
         sys.exit(f"settling_run.py: {error}")
     print("\n".join(lines))

@@ -99,6 +99,81 @@ def test_netlist_without_capacitance_is_refused():
         settling_run.without_capacitors(without)
 
 
+def joined_stripe(segments):
+    return [line for line in settling_run.split(settling_run.join(NETLIST)[0], segments)[0].split("\n") if line.startswith("X1")]
+
+
+def test_stripe_becomes_segments_in_series():
+    assert joined_stripe(4) == [
+        "X1_0 np_1 X1_s1 vss sky130_fd_pr__res_xhigh_po_0p69 l=126.75",
+        "X1_1 X1_s1 X1_s2 vss sky130_fd_pr__res_xhigh_po_0p69 l=126.75",
+        "X1_2 X1_s2 X1_s3 vss sky130_fd_pr__res_xhigh_po_0p69 l=126.75",
+        "X1_3 X1_s3 rp_1 vss sky130_fd_pr__res_xhigh_po_0p69 l=126.75",
+    ]
+
+
+def test_split_keeps_every_other_line():
+    joined = settling_run.join(NETLIST)[0]
+    text, stripes = settling_run.split(joined, 8)
+    lines = text.split("\n")
+
+    assert stripes == 1
+    assert [line for line in lines if not line.startswith("X1")] == [line for line in joined.split("\n") if not line.startswith("X1 ")]
+    assert len([line for line in lines if line.startswith("X1_")]) == 8
+    assert sum(float(line.split("l=")[1]) for line in lines if line.startswith("X1_")) == pytest.approx(507)
+
+
+def test_stripe_settings_stay_on_every_segment():
+    text = settling_run.join(NETLIST.replace("l=507", "mult=2 l=507"))[0]
+    lines = [line for line in settling_run.split(text, 2)[0].split("\n") if line.startswith("X1_")]
+
+    assert [line.split()[-2:] for line in lines] == [["mult=2", "l=253.5"]] * 2
+
+
+def test_one_segment_leaves_the_netlist():
+    joined = settling_run.join(NETLIST)[0]
+    assert settling_run.split(joined, 1) == (joined, 1)
+
+
+@pytest.mark.parametrize("segments", [0, -3, 2.5, "8", True])
+def test_segment_count_is_refused(segments):
+    with pytest.raises(settling_run.Failed, match="whole number of segments of at least 1"):
+        settling_run.split(settling_run.join(NETLIST)[0], segments)
+
+
+def test_netlist_without_a_stripe_is_refused():
+    text = settling_run.join(NETLIST.replace("res_xhigh_po_0p69", "res_high_po_0p69"))[0]
+    with pytest.raises(settling_run.Failed, match="holds no res_xhigh_po stripe"):
+        settling_run.split(text, 8)
+
+
+@pytest.mark.parametrize("setting, words", [
+    ("l=5o7", "has l=5o7, which is not a positive number"),
+    ("l=0", "has l=0, which is not a positive number"),
+    ("l=-507", "has l=-507, which is not a positive number"),
+    ("l=nan", "has l=nan, which is not a positive number"),
+    ("l=", "has l=, which is not a positive number"),
+    ("w=0.69", "needs exactly one l"),
+    ("l=507 l=507", "needs exactly one l"),
+])
+def test_garbled_stripe_length_is_refused(setting, words):
+    text = settling_run.join(NETLIST.replace("res_xhigh_po_0p69 l=507", f"res_xhigh_po_0p69 {setting}"))[0]
+    with pytest.raises(settling_run.Failed, match=f"line 4: stripe X1 {words}"):
+        settling_run.split(text, 8)
+
+
+def test_stripe_with_two_nets_is_refused():
+    text = settling_run.join(NETLIST)[0].replace("X1 np_1 rp_1 vss", "X1 np_1 rp_1")
+    with pytest.raises(settling_run.Failed, match="stripe X1 has 2 nets where the kit device has 3"):
+        settling_run.split(text, 8)
+
+
+def test_segment_names_taken_by_the_netlist_are_refused():
+    text = settling_run.join(NETLIST.replace("Cw3 vss__label66xt1 outp", "Cw3 X1_s2 outp"))[0]
+    with pytest.raises(settling_run.Failed, match="would take the name X1_s2"):
+        settling_run.split(text, 4)
+
+
 def test_deck_takes_its_supply_from_the_header():
     text = settling_run.deck("ss_cold", "/run/header.spice", "/run/joined.spice")
     lines = text.split("\n")
@@ -120,7 +195,7 @@ def fake_ngspice(tmp_path, body):
     return tools
 
 
-def command(tmp_path, tools, **changes):
+def command(tmp_path, tools, *arguments, **changes):
     folder = tmp_path / "run"
     folder.mkdir(exist_ok=True)
     (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
@@ -129,7 +204,7 @@ def command(tmp_path, tools, **changes):
                    "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
     environment.update(changes)
     environment = {key: value for key, value in environment.items() if value is not None}
-    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment, cwd=ROOT)
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True, env=environment, cwd=ROOT)
 
 
 def test_figures_of_a_finished_run(tmp_path):
@@ -200,3 +275,53 @@ def test_garbled_netlist_fails_the_run(tmp_path):
 
     assert done.returncode != 0 and done.stdout == ""
     assert "line 9 is not a comment" in done.stderr
+
+
+def test_code_step_deck_with_split_stripes(tmp_path):
+    tools = fake_ngspice(tmp_path, f"cp {CASES / 'settling_alone_above_outside.txt'} settling.txt\necho done\n")
+    done = command(tmp_path, tools, "benches/settling_steps.sp", "--segments", "4")
+    folder = tmp_path / "run"
+
+    assert done.returncode == 0, done.stderr
+    assert "settle_ns = 50.4" in done.stdout and "e7" not in done.stdout
+    joined = (folder / "joined.spice").read_text()
+    assert "2 capacitors kept, each of 1 res_xhigh_po stripes as 4 segments" in joined
+    assert "X1_3 X1_s3 rp_1 vss sky130_fd_pr__res_xhigh_po_0p69 l=126.75" in joined
+    assert (folder / "settling_steps.sp").read_text().startswith("settling_steps at tt\n")
+    assert not (folder / "settling.sp").exists()
+
+
+def test_default_run_leaves_the_stripes_whole(tmp_path):
+    tools = fake_ngspice(tmp_path, f"cp {CASES / 'settling_worst_last.txt'} settling.txt\necho done\n")
+    done = command(tmp_path, tools)
+    folder = tmp_path / "run"
+
+    assert done.returncode == 0, done.stderr
+    assert "X1 np_1 rp_1 vss sky130_fd_pr__res_xhigh_po_0p69 l=507" in (folder / "joined.spice").read_text()
+    assert (folder / "settling.sp").read_text().startswith("settling at tt\n")
+
+
+@pytest.mark.parametrize("segments", ["0", "-1"])
+def test_segment_count_below_one_fails_the_run(tmp_path, segments):
+    tools = fake_ngspice(tmp_path, f"cp {CASES / 'settling_alone_above_inside.txt'} settling.txt\necho done\n")
+    done = command(tmp_path, tools, "benches/settling_steps.sp", "--segments", segments)
+
+    assert done.returncode != 0 and done.stdout == ""
+    assert f"at least 1, not {segments}" in done.stderr
+    assert not (tmp_path / "run" / "settling.txt").exists()
+
+
+def test_segment_count_not_a_number_fails_the_run(tmp_path):
+    tools = fake_ngspice(tmp_path, "echo done\n")
+    done = command(tmp_path, tools, "--segments", "eight")
+
+    assert done.returncode != 0 and done.stdout == ""
+    assert "invalid int value: 'eight'" in done.stderr
+
+
+def test_missing_deck_fails_the_run(tmp_path):
+    tools = fake_ngspice(tmp_path, "echo done\n")
+    done = command(tmp_path, tools, "benches/absent.sp")
+
+    assert done.returncode != 0 and done.stdout == ""
+    assert "absent.sp is missing" in done.stderr
