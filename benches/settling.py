@@ -7,7 +7,7 @@ from pathlib import Path
 OUTPUTS = ("p", "n")
 STARTUP_PERIODS = 1
 JUDGED_PERIODS = 1
-EDGES = 2 * (STARTUP_PERIODS + JUDGED_PERIODS) + 1
+PERIODS = STARTUP_PERIODS + JUDGED_PERIODS
 WINDOW = 20e-9
 GUARD = 1e-9
 BAND = 1e-3
@@ -123,7 +123,12 @@ def settle(time, current, edge, following):
     return (0.0 if last is None else last - edge), final
 
 
-def judge(waveform):
+def judge(waveform, periods=PERIODS):
+    """Settling times of the last period of a deck that runs the given number of periods, the ones before it
+    bringing the circuit into its periodic state."""
+    if isinstance(periods, bool) or not isinstance(periods, int) or periods <= JUDGED_PERIODS:
+        raise Unjudged(f"a deck of {periods!r} periods leaves none to bring the circuit into its periodic state")
+    count = 2 * periods + 1
     time = waveform["time"]
     judged = elements(waveform)
     if not judged:
@@ -131,12 +136,12 @@ def judge(waveform):
     figures, finals = {}, {}
     for element in judged:
         crossings = edges(time, waveform[f"v(d_{element})"])
-        if len(crossings) != EDGES:
-            raise Unjudged(f"d_{element} has {len(crossings)} edges where the deck makes {EDGES}, so the waveform is cut short")
+        if len(crossings) != count:
+            raise Unjudged(f"d_{element} has {len(crossings)} edges where the deck makes {count}, so the waveform is cut short")
 
         # the period before the judged ones gives its final values to the periodic-state check
-        first = 2 * STARTUP_PERIODS
-        for index in range(max(first - 2, 0), EDGES - 1):
+        first = 2 * (periods - JUDGED_PERIODS)
+        for index in range(first - 2, count - 1):
             edge, direction = crossings[index]
             for output in OUTPUTS:
                 name = f"element {element} out{output}, {WORDS[direction]} edge at {edge * 1e9:.1f} ns"
@@ -181,8 +186,13 @@ def report(figures, finals):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        sys.exit("usage: settling.py [WAVEFORM]")
+    periods = PERIODS
+    if arguments[:1] == ["--periods"] and len(arguments) > 1:
+        if not arguments[1].isdigit():
+            sys.exit(f"settling.py: --periods takes a whole number, not {arguments[1]!r}")
+        periods, arguments = int(arguments[1]), arguments[2:]
+    if len(arguments) > 1 or arguments[:1] == ["--periods"]:
+        sys.exit("usage: settling.py [--periods N] [WAVEFORM]")
     if arguments:
         path = Path(arguments[0])
     elif "SIGNOFF_DIR" in os.environ:
@@ -190,7 +200,7 @@ def main(arguments):
     else:
         sys.exit("settling.py: give the waveform file, or run it from signoff with SIGNOFF_DIR set")
     try:
-        lines = report(*judge(read(path)))
+        lines = report(*judge(read(path), periods))
     except Unjudged as error:
         sys.exit(f"settling.py: {error}")
     print("\n".join(lines))

@@ -145,6 +145,15 @@ def split(text, segments):
     return "\n".join(result), stripes
 
 
+def periods(text):
+    """The count of periods that a deck runs, from its line .param periods=N."""
+    found = re.findall(r"(?im)^\.param\s+periods\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1 or not found[0].isdigit():
+        given = ", ".join(f"periods={value}" for value in found) or "none"
+        raise Failed(f"the deck needs exactly one line .param periods=N with N a whole number, and gives {given}")
+    return int(found[0])
+
+
 def deck(corner, header, cells, path=DECK):
     """A bench deck, benches/settling.sp unless given, under the corner's header; its own supply line gives way
     to the header's."""
@@ -181,6 +190,7 @@ def run(path=DECK, segments=1):
     for given in (header, netlist, path):
         if not given.is_file():
             raise Failed(f"{given} is missing")
+    count = periods(path.read_text())
 
     joined, dropped, kept = join(netlist.read_text())
     summary = f"{dropped} wire resistors left out, {kept} capacitors kept"
@@ -194,7 +204,7 @@ def run(path=DECK, segments=1):
 
     simulate(folder, path.name)
     try:
-        return settling.report(*settling.judge(settling.read(folder / "settling.txt")))
+        return settling.report(*settling.judge(settling.read(folder / "settling.txt"), count))
     except settling.Unjudged as error:
         raise Failed(str(error)) from None
 

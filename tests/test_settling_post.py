@@ -10,7 +10,7 @@ ROOT = Path(__file__).parents[1]
 SCRIPT = ROOT / "benches" / "settling.py"
 CASES = Path(__file__).parent / "cases"
 NAMES = ("rise_inside", "rise_outside", "fall_inside", "fall_outside", "worst_first", "worst_last", "never", "drift",
-         "alone_above_inside", "alone_above_outside", "alone_below_inside", "alone_below_outside")
+         "alone_above_inside", "alone_above_outside", "alone_below_inside", "alone_below_outside", "alone_three_periods")
 
 # the generator's exponentials cross the band between 1 ns samples, and the chord puts the crossing 12 ps late
 TOLERANCE = 0.05
@@ -161,6 +161,51 @@ def test_header_names_no_own_current(tmp_path):
     text = (CASES / "settling_alone_above_inside.txt").read_text()
     text = text.replace("own0p", "cur0p", 1).replace("own0n", "cur0n", 1)
     refused(cut(tmp_path, "settling.txt", text), "the header names no element's own current")
+
+
+# a deck of three periods, the first two of which bring the circuit into its periodic state
+
+def bumped(tmp_path, start, stop):
+    """The three-period case with own0p 10 % high between start and stop."""
+    lines = (CASES / "settling_alone_three_periods.txt").read_text().split("\n")
+    for index, line in enumerate(lines[1:-1], start=1):
+        words = line.split()
+        if start < float(words[0]) < stop:
+            words[2] = f"{1.1 * float(words[2]):.9e}"
+            lines[index] = " ".join(words)
+    return cut(tmp_path, "settling.txt", "\n".join(lines))
+
+
+def test_last_of_three_periods_is_judged(tmp_path):
+    done = post("--periods", 3, CASES / "settling_alone_three_periods.txt")
+    assert done.returncode == 0, done.stderr
+    assert "settle_ns = 50.4" in done.stdout
+
+    # a bump 55 ns after the rising edge of the second period is left to the start-up, and one in the third is judged
+    assert post("--periods", 3, bumped(tmp_path, 716e-9, 721e-9)).stdout == done.stdout
+    assert "settle_ns = 59.9" in post("--periods", 3, bumped(tmp_path, 1367e-9, 1372e-9)).stdout
+
+
+def test_periods_other_than_the_waveform(tmp_path):
+    done = post(CASES / "settling_alone_three_periods.txt")
+    assert done.returncode != 0 and done.stdout == ""
+    assert "d_0 has 7 edges where the deck makes 5" in done.stderr
+
+    done = post("--periods", 3, CASES / "settling_alone_above_inside.txt")
+    assert done.returncode != 0 and done.stdout == ""
+    assert "d_0 has 5 edges where the deck makes 7" in done.stderr
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--periods", "1"], "a deck of 1 periods leaves none"),
+    (["--periods", "0"], "a deck of 0 periods leaves none"),
+    (["--periods", "three"], "--periods takes a whole number, not 'three'"),
+    (["--periods"], "usage: settling.py [--periods N] [WAVEFORM]"),
+])
+def test_periods_refused(arguments, words):
+    done = post(*arguments, CASES / "settling_alone_three_periods.txt") if len(arguments) > 1 else post(*arguments)
+    assert done.returncode != 0 and done.stdout == ""
+    assert words in done.stderr
 
 
 def test_signoff_folder(tmp_path):

@@ -174,6 +174,21 @@ def test_segment_names_taken_by_the_netlist_are_refused():
         settling_run.split(text, 4)
 
 
+def test_periods_come_from_the_deck():
+    assert settling_run.periods((ROOT / "benches" / "settling.sp").read_text()) == 2
+    assert settling_run.periods((ROOT / "benches" / "settling_steps.sp").read_text()) == 3
+
+
+@pytest.mark.parametrize("lines, words", [
+    ("", "and gives none"),
+    (".param periods=two", "and gives periods=two"),
+    (".param periods=2\n.param periods=3", "and gives periods=2, periods=3"),
+])
+def test_deck_without_a_count_of_periods_is_refused(lines, words):
+    with pytest.raises(settling_run.Failed, match=words):
+        settling_run.periods(f"title\n.param period=651n\n{lines}\n.end\n")
+
+
 def test_deck_takes_its_supply_from_the_header():
     text = settling_run.deck("ss_cold", "/run/header.spice", "/run/joined.spice")
     lines = text.split("\n")
@@ -278,7 +293,7 @@ def test_garbled_netlist_fails_the_run(tmp_path):
 
 
 def test_code_step_deck_with_split_stripes(tmp_path):
-    tools = fake_ngspice(tmp_path, f"cp {CASES / 'settling_alone_above_outside.txt'} settling.txt\necho done\n")
+    tools = fake_ngspice(tmp_path, f"cp {CASES / 'settling_alone_three_periods.txt'} settling.txt\necho done\n")
     done = command(tmp_path, tools, "benches/settling_steps.sp", "--segments", "4")
     folder = tmp_path / "run"
 
@@ -325,3 +340,22 @@ def test_missing_deck_fails_the_run(tmp_path):
 
     assert done.returncode != 0 and done.stdout == ""
     assert "absent.sp is missing" in done.stderr
+
+
+def test_waveform_of_other_periods_than_the_deck_fails_the_run(tmp_path):
+    tools = fake_ngspice(tmp_path, f"cp {CASES / 'settling_alone_above_outside.txt'} settling.txt\necho done\n")
+    done = command(tmp_path, tools, "benches/settling_steps.sp", "--segments", "4")
+
+    assert done.returncode != 0 and done.stdout == ""
+    assert "d_0 has 5 edges where the deck makes 7" in done.stderr
+
+
+def test_deck_without_periods_fails_before_the_simulation(tmp_path):
+    tools = fake_ngspice(tmp_path, "touch ran\necho done\n")
+    deck = tmp_path / "bare.sp"
+    deck.write_text((ROOT / "benches" / "settling_steps.sp").read_text().replace(".param periods=3\n", ""))
+    done = command(tmp_path, tools, str(deck))
+
+    assert done.returncode != 0 and done.stdout == ""
+    assert "needs exactly one line .param periods=N" in done.stderr
+    assert not (tmp_path / "run" / "ran").exists()

@@ -13,17 +13,17 @@ band = 1e-3
 usual = (5e-9, 20e-9)
 
 
-def crossings():
-    return [delay + edge / 2 + index * period / 2 for index in range(edges)]
+def crossings(count=edges):
+    return [delay + edge / 2 + index * period / 2 for index in range(count)]
 
 
-def grid():
+def grid(count=edges):
     """1 ns steps for 60 ns after every judged edge, 25 ns steps elsewhere."""
-    marks = crossings()
+    marks = crossings(count)
     moments = {0.0}
     for index, start in enumerate(marks):
         stop = marks[index + 1] - edge / 2 if index + 1 < len(marks) else start + 10e-9
-        fine = 60 if 2 <= index < edges - 1 else 0
+        fine = 60 if 2 <= index < count - 1 else 0
         steps = [start + step * 1e-9 for step in range(fine + 1)]
         steps += [steps[-1] + step * 25e-9 for step in range(1, 14)]
         moments |= {start - edge / 2, start - 1e-12, start + edge / 2, stop}
@@ -31,9 +31,9 @@ def grid():
     return sorted({round(moment, 14) for moment in moments})
 
 
-def data(moment):
+def data(moment, count=edges):
     level = 0.0
-    for index, mark in enumerate(crossings()):
+    for index, mark in enumerate(crossings(count)):
         share = min(max((moment - mark) / edge + 0.5, 0.0), 1.0)
         if share > 0:
             level = vdd * share if index % 2 == 0 else vdd * (1 - share)
@@ -46,8 +46,8 @@ def final(element, output, index, drift):
     return sign * element_current[element] * (1 + drift * (index // 2))
 
 
-def current(moment, element, output, shapes, drift):
-    marks = crossings()
+def current(moment, element, output, shapes, drift, count=edges):
+    marks = crossings(count)
     passed = [index for index, mark in enumerate(marks) if mark <= moment]
     if not passed:
         return final(element, output, 1, drift)
@@ -61,14 +61,15 @@ def current(moment, element, output, shapes, drift):
     return settled + amplitude * math.exp(-(moment - marks[index]) / tau)
 
 
-def write(folder, name, shapes=None, drift=0.0, elements=(0, 7)):
+def write(folder, name, shapes=None, drift=0.0, elements=(0, 7), periods=2):
     shapes = shapes or {}
+    count = 2 * periods + 1
     names = ["time", *(f"v(d_{element})" for element in elements),
              *(f"own{element}{output}" for element in elements for output in "pn")]
     lines = [" " + "  ".join(names)]
-    for moment in grid():
-        values = [moment, *(data(moment) for _ in elements)]
-        values += [current(moment, element, output, shapes, drift) for element in elements for output in "pn"]
+    for moment in grid(count):
+        values = [moment, *(data(moment, count) for _ in elements)]
+        values += [current(moment, element, output, shapes, drift, count) for element in elements for output in "pn"]
         lines.append(" " + "  ".join(f"{value:.9e}" for value in values))
     (folder / f"settling_{name}.txt").write_text("\n".join(lines) + "\n")
 
@@ -98,6 +99,9 @@ def main(folder=here):
     write(folder, "alone_above_outside", {(0, "p", "rise"): (10e-9, 50.4e-9)}, elements=(0,))
     write(folder, "alone_below_inside", {(0, "n", "fall"): (10e-9, 49.6e-9, "below")}, elements=(0,))
     write(folder, "alone_below_outside", {(0, "n", "fall"): (10e-9, 50.4e-9, "below")}, elements=(0,))
+
+    # element 0 alone over three periods, the last one judged
+    write(folder, "alone_three_periods", {(0, "p", "rise"): (10e-9, 50.4e-9)}, elements=(0,), periods=3)
 
 
 if __name__ == "__main__":
