@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 root = Path(__file__).resolve().parents[2]
@@ -10,6 +11,7 @@ build = root / "build" / "settling"
 sys.path.insert(0, str(root))
 sys.path.insert(0, str(root / "benches"))
 import settling  # noqa: E402
+import settling_run  # noqa: E402
 from sielay.corners import CORNERS, PIECES, CornerError, models  # noqa: E402
 from sielay.corners import split as segments  # noqa: E402
 
@@ -25,6 +27,10 @@ unit_resistor = 3.2e6
 reference = 0.75
 toggled, held_on, held_off = 2, 6, 7
 
+# code steps beyond the bench's four: elements toggling with element 0, and those held on
+steps = {"step3": ((8, 9), range(1, 8)), "full_scale": (range(1, 15), ())}
+steps_segments = 8
+
 
 def deck(corner, cells, maximum_step=None):
     process, vdd, temp, res, cap = corners[corner]
@@ -37,7 +43,7 @@ def deck(corner, cells, maximum_step=None):
     return "\n".join(lines) + "\n"
 
 
-def run(name, text):
+def run(name, text, periods=settling.PERIODS):
     folder = build / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
@@ -50,7 +56,7 @@ def run(name, text):
     if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|timestep too small", log):
         sys.exit(f"ngspice failed on {folder / 'run.sp'}, see {folder / 'run.log'}")
     try:
-        figures, _ = settling.judge(settling.read(folder / "settling.txt"))
+        figures, _ = settling.judge(settling.read(folder / "settling.txt"), periods)
     except settling.Unjudged as error:
         sys.exit(f"{folder}: {error}")
     return 1e9 * max(max(values) for values in figures.values())
@@ -147,13 +153,73 @@ def compare_hand():
         sys.exit("simulated and hand settling times differ by more than 20 %: " + "; ".join(failed))
 
 
+# larger code steps on the extracted block
+
+def steps_deck(name, others, held_on):
+    """benches/settling_steps.sp with element 0 toggling together with the others, held_on held on and the rest
+    held off."""
+    ports = ["d_0" if k == 0 or k in others else "vdd" if k in held_on else "vss" for k in range(15)]
+    lines = (root / "benches" / "settling_steps.sp").read_text().split("\n")
+    changed = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[:1] in (["xdut"], ["xreplay0"]):
+            if len(words) != 16:
+                sys.exit(f"benches/settling_steps.sp: {words[0]} does not give the 15 data lines on its first line")
+            lines[index] = " ".join([words[0], *ports])
+            changed += 1
+        elif words[:1] == ["vd0"] and lines[index - 1].startswith("*"):
+            toggling = [k for k, port in enumerate(ports) if port == "d_0"]
+            lines[index - 1] = f"* elements {', '.join(map(str, toggling))} toggle in phase, {', '.join(map(str, held_on)) or 'none'} held on"
+    if changed != 2:
+        sys.exit(f"benches/settling_steps.sp: found {changed} of the instances xdut and xreplay0")
+    path = build / "steps" / f"settling_{name}.sp"
+    path.write_text("\n".join(lines))
+    return path
+
+
+def compare_steps(netlist, names):
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        sys.exit(f"{netlist} is missing; signoff sim signoff/dac.toml settling_steps extracts it")
+    (build / "steps").mkdir(parents=True, exist_ok=True)
+    try:
+        joined, dropped, kept = settling_run.join(netlist.read_text())
+        joined, stripes = settling_run.split(joined, steps_segments)
+        periods = settling_run.periods((root / "benches" / "settling_steps.sp").read_text())
+    except settling_run.Failed as error:
+        sys.exit(f"{netlist}: {error}")
+    cells = build / "steps" / "joined.spice"
+    cells.write_text(f"* {netlist} joined: {dropped} wire resistors left out, {kept} capacitors kept, "
+                     f"each of {stripes} stripes as {steps_segments} segments\n" + joined)
+    decks = {name: steps_deck(name, others, held_on) for name, (others, held_on) in steps.items()}
+
+    runs = {}
+    for corner in names:
+        process, vdd, temp, res, cap = corners[corner]
+        header = build / "steps" / f"header_{corner}.spice"
+        header.write_text("\n".join([*models(process, res, cap), ".option seed=1", f".temp {temp}", f".param vdd={vdd}"]) + "\n")
+        for name, path in decks.items():
+            runs[corner, name] = (f"{name}_{corner}", settling_run.deck(corner, header, cells, path), periods)
+
+    # every run has one thread, so the runs go side by side
+    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
+        figures = dict(zip(runs, pool.map(lambda arguments: run(*arguments), runs.values())))
+
+    print(f"{'corner':10}{'step of 3, ns':>16}{'0 to 15, ns':>16}")
+    for corner in names:
+        print(f"{corner:10}{figures[corner, 'step3']:16.2f}{figures[corner, 'full_scale']:16.2f}")
+
+
 def main(arguments):
     if arguments[:1] == ["segments"] and set(arguments[1:]) <= set(corners):
         compare_segments(arguments[1:] or ["tt"])
     elif arguments == ["hand"]:
         compare_hand()
+    elif arguments[:1] == ["steps"] and len(arguments) > 1 and set(arguments[2:]) <= set(corners):
+        compare_steps(arguments[1], arguments[2:] or ["tt"])
     else:
-        sys.exit(f"usage: compare.py segments [{' '.join(corners)}] | hand")
+        sys.exit(f"usage: compare.py segments [{' '.join(corners)}] | hand | steps NETLIST [{' '.join(corners)}]")
 
 
 main(sys.argv[1:])
