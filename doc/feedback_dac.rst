@@ -73,7 +73,7 @@ The table is also solved directly with ``numpy.linalg.solve`` (equations 6.1 to 
 Results
 -------
 
-Every figure of the table is from run L, on the extracted block.
+Every figure of the table is from run L, on the extracted block, except that of settling_step4, which is from run N.
 
 ==================== ===================================== =========== ============ ======================
 row                  figure                                limit       worst        at
@@ -87,6 +87,8 @@ calibrated_error_tt  the same, typical samples only        0.125       0.0446   
 area                 block area                            40,000 um^2 38,675 um^2
 settling             element current within 0.1 %,         50 ns       38.94 ns     ss_hot
                      code step of two
+settling_step4       element 0 within 0.1 %, code step of  50 ns       69.83 ns     ss_hot, missed
+                     four, stripes as 8 segments
 ==================== ===================================== =========== ============ ======================
 
 The element current follows the sheet resistance at the res corners (about 15 %), as the modulator's input resistors do, so row unit_current is held at tt alone. The calibrated-error figure is the worst of the 40 samples that CI runs at each corner. Samples beyond those 40 at ss_cold miss the row, so it stays in ``signoff/pending`` until a run of the further samples meets it.
@@ -137,7 +139,7 @@ ff_hot   35.90        +2.79                        38.69
 
 Figures are in ns, extracted from run L and differences from run B, whose schematic had the earlier gate drive of 0.84 um by 0.15 um nfets. The worst, 46.0 ns at ss_hot, meets the row's 50 ns, and with the earlier gate drive an edge after a 400 ns hold carried 46.7 ns there, 39.23 ns extracted and 7.43 ns of difference (run F). The design review asks the two to agree within 5 ns, which they do not at tt_cold, ss_cold and ss_hot, so that item is open in ``signoff/pending``. The figure is set mostly by the inner-node capacitance, which the conducting switch charges while the virtual ground settles.
 
-The figures hold for a code step of two. A larger step shifts the virtual grounds further, and the element current takes longer to follow the shift to within 0.1 %. A full-scale code step (0 to 15), which the loop makes only in overload, settles later than 50 ns, and code steps of three and four, which the loop makes below overload, are not held by these figures.
+The figures hold for a code step of two. Larger steps are measured with their own deck, below.
 
 .. image:: feedback_dac/settling.png
    :alt: own current of elements 0 and 7 around the rising and the falling edge of the second period at ss_hot, with the 0.1 % band
@@ -152,6 +154,24 @@ inner-node capacitance     by hand, ns  bench, ns difference
 0                          1.80         1.80      -0.3 %
 100 fF on every inner node 27.54        27.25     -1.1 %
 ========================== ============ ========= ==========
+
+The loop makes code steps of three and four below overload. After a step of k elements the virtual grounds shift by about 0.55 mV per element, and every conducting element's current follows that shift through its stripes, whose substrate capacitance draws out the tail. ``benches/settling_steps.sp`` toggles element 0 together with elements 8, 9 and 10 between codes 7 and 11, with elements 1 to 7 held on and 11 to 14 held off, and a single replay instance has element 0 disabled. Its command, ``python3 benches/settling_run.py benches/settling_steps.sp --segments 8``, joins the nets as for the step of two and splits every res_xhigh_po stripe into 8 kit segments in series on the stripe's own substrate net, which spreads the capacitance along the stripe instead of lumping it at its ends. The integrator does not hold the common mode of the virtual grounds, which moves by about 0.5 mV between the two codes and settles over several periods, so the deck runs three periods and the third is judged. After a single period the final own current still moved by up to 31 pA from one period to the next, more than the tenth of the band that the judge allows.
+
+Row settling_step4 holds the step of four to 50 ns. It is missed at six corners, so it is open in ``signoff/pending``. ``python3 doc/settling/compare.py steps NETLIST CORNER`` runs the same deck on an extracted netlist, joined and split in the same way, with element 0 toggling together with elements 8 and 9 (codes 7 and 10) and with every element toggling (codes 0 and 15):
+
+======== ========= ========= ==========
+corner   step of 3 step of 4 0 to 15
+======== ========= ========= ==========
+tt       51.76     58.40     73.02
+tt_cold            57.74
+tt_hot             58.62
+ss_cold            60.04
+ss_hot   60.48     69.83     83.84
+ff_cold            53.71
+ff_hot             49.22
+======== ========= ========= ==========
+
+Figures are in ns, the step of four from run N and the others from run P on run N's extraction. The rising edge of the step of four, from code 7 to 11, sets its figure at every corner, and the falling edge settles in 27.0 to 33.6 ns.
 
 Least-area study
 ----------------
@@ -247,6 +267,8 @@ G2  2026-12-23 b000b65 ``python3 study/dac_study.py grid``, which wrote ``study/
 S2  2026-12-23 b000b65 ``python3 study/dac_study.py study``, which wrote ``study/trials.csv``
 L   2026-12-25 a7f1ea9 ``signoff run signoff/dac.toml -j 2`` on the work tree (run R2 of the CI time report)
 M   2026-12-25 13cc803 ``signoff sim signoff/dac.toml settling`` on the work tree
+N   2026-12-26 e2181bc ``signoff sim signoff/dac.toml settling_steps`` and ``signoff sim signoff/dac.toml settling`` on the work tree, after ``make views``
+P   2026-12-26 3ab6fe3 ``python3 doc/settling/compare.py steps NETLIST tt ss_hot`` on run N's extracted ``feedback_dac.spice``
 === ========== ======= ===========================================================================================
 
 Runs F and G used scratch copies that are not committed. The settling deck's working lines are the same in every commit named. ``python3 doc/feedback_dac/plots.py`` redraws the result pictures from the folders of runs L and M, and needs matplotlib (``doc/requirements.txt``).
