@@ -104,7 +104,11 @@ def split(text, segments):
     if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
         raise Failed(f"a stripe is split into a whole number of segments of at least 1, not {segments!r}")
     lines = text.split("\n")
-    taken = {word.lower() for line in lines for word in line.split() if "=" not in word}
+    # devices and nets are named apart in SPICE, so a segment's name is checked against the devices and an inner
+    # node's against the nets
+    elements = [line.split() for line in lines if line.split() and line.split()[0][0] not in "*.+"]
+    devices_taken = {words[0].lower() for words in elements}
+    nets_taken = {word.lower() for words in elements for word in words[1:] if "=" not in word}
 
     result, stripes = [], 0
     for number, line in enumerate(lines, start=1):
@@ -134,7 +138,8 @@ def split(text, segments):
 
         inner = [f"{name}_s{index}" for index in range(1, segments)]
         devices = [f"{name}_{index}" for index in range(segments)]
-        if clash := [word for word in inner + devices if word.lower() in taken]:
+        if clash := [word for word in inner if word.lower() in nets_taken] + [
+                word for word in devices if word.lower() in devices_taken]:
             raise Failed(f"netlist line {number}: the segments of stripe {name} would take the name {clash[0]}, which the netlist already uses")
         nodes = [nets[0], *inner, nets[1]]
         settings[lengths[0]] = f"l={length / segments:.9g}"

@@ -4,11 +4,10 @@ feedback dac settling of element 0 after a code step of four into the first inte
 .param period=651n edge=1n delay=10n
 .param gain=12589.25 unity=33.7meg rpole=1meg
 
-* the integrator does not hold the common mode of the virtual grounds, which moves by about 0.5 mV between the two
-* codes and settles over several periods, so two periods bring the toggling into its periodic state and the third is
-* judged; after a single period the final own current still moved by 21 to 31 pA from one period to the next at
-* tt_cold, ss_cold, ff_cold and ff_hot, more than the tenth of the band that benches/settling.py allows
-.param periods=3
+* the integrator does not hold the common mode of the virtual grounds, which each data edge moves a little and
+* which settles over several periods; the first period brings the toggling into its periodic state, and
+* benches/settling.py judges the second and fails where the final current still moves between them
+.param periods=2
 
 * supplies and references
 vvdd vdd 0 {vdd}

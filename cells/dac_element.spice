@@ -6,6 +6,8 @@ XRrp_1 rp_1 np vss sky130_fd_pr__res_xhigh_po_0p69 l=507
 XRrm_0 vrefm rm_1 vss sky130_fd_pr__res_xhigh_po_0p69 l=507
 XRrm_1 rm_1 nm vss sky130_fd_pr__res_xhigh_po_0p69 l=507
 XRdummy_1 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=507
+XCrp np rp_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrm nm rm_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
 XMsteer_p_0 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_1 outp gp np vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_2 np gn outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35

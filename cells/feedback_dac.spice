@@ -62,6 +62,36 @@ XRrp_14_1 rp_14_1 np_14 vss sky130_fd_pr__res_xhigh_po_0p69 l=507
 XRrm_0_0 vrefm rm_0_1 vss sky130_fd_pr__res_xhigh_po_0p69 l=507
 XRrm_0_1 rm_0_1 nm_0 vss sky130_fd_pr__res_xhigh_po_0p69 l=507
 XRdummy_1 vss vss vss sky130_fd_pr__res_xhigh_po_0p69 l=507
+XCrp_0 np_0 rp_0_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrm_0 nm_0 rm_0_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrp_1 np_1 rp_1_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrm_1 nm_1 rm_1_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrp_2 np_2 rp_2_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrm_2 nm_2 rm_2_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrp_3 np_3 rp_3_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrm_3 nm_3 rm_3_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrp_4 np_4 rp_4_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrm_4 nm_4 rm_4_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrp_5 np_5 rp_5_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrm_5 nm_5 rm_5_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrp_6 np_6 rp_6_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrm_6 nm_6 rm_6_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrp_7 np_7 rp_7_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrm_7 nm_7 rm_7_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrp_8 np_8 rp_8_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrm_8 nm_8 rm_8_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrp_9 np_9 rp_9_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrm_9 nm_9 rm_9_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrp_10 np_10 rp_10_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrm_10 nm_10 rm_10_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrp_11 np_11 rp_11_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrm_11 nm_11 rm_11_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrp_12 np_12 rp_12_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrm_12 nm_12 rm_12_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrp_13 np_13 rp_13_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrm_13 nm_13 rm_13_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrp_14 np_14 rp_14_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
+XCrm_14 nm_14 rm_14_1 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=2
 XMsteer_p_0_0 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_0_1 outp gp_0 np_0 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
 XMsteer_p_0_2 np_0 gn_0 outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35

@@ -1,4 +1,4 @@
-from sielay import resistor_array, rows, switch_pair
+from sielay import bridge, resistor_array, rows, switch_pair
 from sielay.drawing import Box, Drawing
 from sielay.mos import Mos
 
@@ -79,6 +79,8 @@ def draw(spec):
     y0 = switch_top + ROW_GAP - probe.ring.y1
     x0 = -probe.ring.x1 + plans["switches"].outline.x1
     array = resistor_array.draw(drawing, request, x0, y0, port_nets=("vrefp", "vrefm"))
+    if spec.bridge:
+        bridge.draw(drawing, request, array, spec.bridge, y0)
     right = max(right, array.ring.x2)
     for net, y in array.tracks.items():
         segments.append(rows.Segment(net, "metal2", y, array.inner.x1, array.inner.x2, resistor_array.TRACK))
@@ -109,6 +111,8 @@ def draw(spec):
 
 def netlist_lines(spec):
     lines = resistor_array.netlist_lines(spec.resistors)
+    if spec.bridge:
+        lines += bridge.lines(spec.resistors, spec.bridge)
     for name, _, _, _ in ROWS:
         for device in row_devices(spec, name):
             body = "vdd" if device.polarity == "p" else "vss"

@@ -1,14 +1,17 @@
 import re
 from dataclasses import dataclass
 
-from sielay import dac_element, kit, resistor_array, rows
+from sielay import bridge, dac_element, kit, resistor_array, rows
 from sielay.column import PATCH, PITCH, places, tie_to_metal4
 from sielay.drawing import Box, Drawing, LayoutError
 from sielay.mos import Mos
 
 GLOBAL = ("outp", "outn", "vrefp", "vrefm", "vcm", "vdd", "vss")
-LOCAL = ("gp", "gn", "en", "d", "db")
+# gn, not gp, takes the place beside the last inner-node drop: a data edge then kicks the common mode of the
+# virtual grounds about half as far as with gp there, and in the other sense
+LOCAL = ("gn", "gp", "d", "db", "en")
 INNER = ("np", "nm")
+SHARED = ("outp", "outn", "vcm", "vdd", "vss")
 ROW_GAP = 1.2
 EDGE = 0.5
 
@@ -50,6 +53,8 @@ def bands(spec):
 
 def netlist_lines(spec):
     lines = resistor_array.netlist_lines(spec.resistors)
+    if spec.bridge:
+        lines += bridge.lines(spec.resistors, spec.bridge)
     for element in range(spec.elements):
         for row, _, _, _ in dac_element.ROWS:
             for device in element_devices(spec, row, element):
@@ -86,23 +91,28 @@ def draw(spec):
 
     # resistor array, stripes from y = 0 up
     array = resistor_array.draw(drawing, request, 0.0, 0.0, port_nets=("vrefp", "vrefm"))
+    if spec.bridge:
+        bridge.draw(drawing, request, array, spec.bridge, 0.0)
     ring = array.ring
 
-    # element columns under the array
+    # element columns under the array, in two halves either side of the block straps, so that no column lies
+    # more than half a band from the straps that join its outputs' tracks to those of the other bands
     width = zone_width(spec)
     left = ring.x1 + 0.5
+    half = -(-min(per_band, spec.elements) // 2)
+    shared = len(SHARED) * PITCH
     zones = {}
     for band in bands(spec):
         for slot, element in enumerate(band):
-            zones[element] = left + slot * width
+            zones[element] = left + slot * width + (shared if slot >= half else 0.0)
     # each column holds its band's metal4 drops and its own straps on met3; the last of them must keep the
     # metal3 spacing to the first of the next column
     spots = places(0.0, 2 * per_band + len(LOCAL))
     if spots[-1] + rows.STRAP + kit.MET3_SPACE > width + spots[0] + kit.GRID / 2:
         raise LayoutError(f"{spec.cell}: the {len(spots)} straps and drops of a column in bands of {per_band} need "
                           f"{spots[-1] - spots[0] + rows.STRAP + kit.MET3_SPACE:.2f} um, the column is {width:.2f} um wide")
-    straps_left = left + min(per_band, spec.elements) * width
-    if straps_left + len(("outp", "outn", "vcm", "vdd", "vss")) * PITCH > ring.x2:
+    straps_left = left + half * width
+    if left + min(per_band, spec.elements) * width + shared > ring.x2:
         raise LayoutError(f"{spec.cell}: {per_band} element columns of {width:.2f} um are wider than the array")
 
     segments = [rows.Segment("vss", "metal1", ring.y1 + resistor_array.RING / 2, ring.x1, ring.x2, resistor_array.RING)]
@@ -143,9 +153,9 @@ def draw(spec):
                 drawing.paint("metal4", Box(x - PATCH / 2, low.y, x + PATCH / 2, high.y))
                 drops[name] = high.y - low.y
 
-    # block straps of the shared nets, right of the element columns
+    # block straps of the shared nets, between the halves of the bands
     x = straps_left + rows.STRAP / 2
-    for net in ("outp", "outn", "vcm", "vdd", "vss"):
+    for net in SHARED:
         box = rows.strap(drawing, segments, net, x)
         if box is None:
             raise LayoutError(f"{spec.cell}: {net} has fewer than two segments")

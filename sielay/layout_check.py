@@ -13,6 +13,7 @@ XHIGH_IMPLANT = (79, 20)
 TAP = (65, 44)
 P_IMPLANT = (94, 20)
 LICON = (66, 44)
+CAPM = (89, 44)
 
 # conductors from li1 up, each joined to the next by the cut layer between them
 METALS = (
@@ -147,16 +148,30 @@ class Extraction:
         licon = layer(LICON, "licon")
         self.metals = {name: layer(spec, name) for name, spec in METALS}
 
+        # a bridge capacitor over the stripes: via3 on its plate reaches the top plate, not the metal3 under it
+        capm = layer(CAPM, "capm")
+        via3 = self.metals["via3"]
+        on_plate = via3 & capm
+        plain = via3 - capm
+        self.l2n.register(on_plate, "via3_plate")
+        self.l2n.register(plain, "via3_plain")
+
         # connectivity
-        conductors = [self.head, self.tap, licon] + list(self.metals.values())
+        conductors = [self.head, self.tap, licon, capm, on_plate, plain] + [
+            region for name, region in self.metals.items() if name != "via3"]
         for region in conductors:
             self.l2n.connect(region)
         self.l2n.connect(self.head, licon)
         self.l2n.connect(self.tap, licon)
         self.l2n.connect(licon, self.metals["li1"])
-        stack = list(self.metals.values())
+        stack = [name for name, _ in METALS]
         for lower, upper in zip(stack, stack[1:]):
-            self.l2n.connect(lower, upper)
+            if "via3" not in (lower, upper):
+                self.l2n.connect(self.metals[lower], self.metals[upper])
+        self.l2n.connect(self.metals["met3"], plain)
+        self.l2n.connect(plain, self.metals["met4"])
+        self.l2n.connect(capm, on_plate)
+        self.l2n.connect(on_plate, self.metals["met4"])
         for metal, purposes in LABELS.items():
             for number, spec in enumerate(purposes):
                 texts = self.l2n.make_text_layer(layout.layer(*spec), f"{metal}_text_{number}")
@@ -478,7 +493,6 @@ def check(spec_path, gds_path):
 
 # MiM array and pnp tile
 
-CAPM = (89, 44)
 DIFF = (65, 20)
 VIA3 = (70, 44)
 

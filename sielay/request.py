@@ -24,6 +24,9 @@ SWITCH_OPTIONAL = ("dummies",)
 DEVICE_KEYS = ("device", "w", "l")
 ELEMENT_KEYS = ("block", "kit", "cell", "resistors", "steering", "dump", "logic_n", "logic_p")
 DAC_KEYS = ("block", "kit", "cell", "elements", "per_band", "resistors", "steering", "dump", "logic_n", "logic_p")
+ELEMENT_OPTIONAL = ("bridge",)
+BRIDGE_KEYS = ("device", "w", "l")
+BRIDGE_DEVICE = "cap_mim_m3_1"
 DAC_RESISTOR_KEYS = ("width", "stripe_length", "stripes_per_unit", "stripe_pitch", "dummies", "units")
 DAC_RESISTOR_OPTIONAL = ("lengths",)
 ATTENUATOR_KEYS = ("block", "kit", "cell", "r0", "step_db", "steps", "resistors", "tap_switch", "logic_n", "logic_p")
@@ -91,6 +94,13 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Bridge:
+    device: str
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
 class ElementSpec:
     cell: str
     kit: str
@@ -99,6 +109,7 @@ class ElementSpec:
     dump: Device
     logic_n: Device
     logic_p: Device
+    bridge: Bridge | None = None
 
 
 @dataclass(frozen=True)
@@ -113,6 +124,7 @@ class FeedbackDacSpec:
     dump: Device
     logic_n: Device
     logic_p: Device
+    bridge: Bridge | None = None
 
 
 @dataclass(frozen=True)
@@ -261,23 +273,40 @@ def parse(data, source):
 
 
 def _element(source, data):
-    _keys(source, data, "", ELEMENT_KEYS)
+    _keys(source, data, "", ELEMENT_KEYS, ELEMENT_OPTIONAL)
     kit_name = _kit(source, data["kit"])
     cell = _name(source, "cell", data["cell"])
+    resistors = _resistor_array(source, data["resistors"], "resistors", f"{cell}_resistors", kit_name)
 
     return ElementSpec(
         cell=cell,
         kit=kit_name,
-        resistors=_resistor_array(source, data["resistors"], "resistors", f"{cell}_resistors", kit_name),
+        resistors=resistors,
         steering=_switch_pair(source, data["steering"], "steering", f"{cell}_steering", kit_name),
         dump=_device(source, data["dump"], "dump"),
         logic_n=_device(source, data["logic_n"], "logic_n", polarity="n"),
         logic_p=_device(source, data["logic_p"], "logic_p", polarity="p"),
+        bridge=_bridge(source, data, resistors),
     )
 
 
+def _bridge(source, data, resistors):
+    """The capacitor from each unit's inner end to the strap that joins its two stripes, or None."""
+    if "bridge" not in data:
+        return None
+    _keys(source, data["bridge"], "bridge", BRIDGE_KEYS)
+    if data["bridge"]["device"] != BRIDGE_DEVICE:
+        _fail(source, "bridge.device", f"unknown device {data['bridge']['device']!r}, the bridge is a {BRIDGE_DEVICE}")
+    if resistors.stripes_per_unit != 2:
+        _fail(source, "bridge", f"the bridge reaches the strap at the top of a unit's two stripes, and the units have "
+              f"{resistors.stripes_per_unit}")
+    w = _mim_side(source, "bridge.w", data["bridge"]["w"])
+    l = _mim_side(source, "bridge.l", data["bridge"]["l"])
+    return Bridge(device=BRIDGE_DEVICE, w=w, l=l)
+
+
 def _feedback_dac(source, data):
-    _keys(source, data, "", DAC_KEYS)
+    _keys(source, data, "", DAC_KEYS, ELEMENT_OPTIONAL)
     kit_name = _kit(source, data["kit"])
     cell = _name(source, "cell", data["cell"])
     elements = _count(source, "elements", data["elements"], least=1)
@@ -329,6 +358,7 @@ def _feedback_dac(source, data):
         dump=_device(source, data["dump"], "dump"),
         logic_n=_device(source, data["logic_n"], "logic_n", polarity="n"),
         logic_p=_device(source, data["logic_p"], "logic_p", polarity="p"),
+        bridge=_bridge(source, data, array_request),
     )
 
 
@@ -662,6 +692,17 @@ def centroid(order, name):
     return (sum(column for column, _ in found) / len(found), sum(row for _, row in found) / len(found))
 
 
+def _mim_side(source, key, value):
+    value = _size(source, key, value)
+    if value < kit.MIM_LEAST - SLACK:
+        _fail(source, key, f"{value:g} um is below the {kit.MIM_LEAST:g} um least side of cap_mim_m3_1")
+    if value > kit.MIM_MOST + SLACK:
+        _fail(source, key, f"{value:g} um is above the {kit.MIM_MOST:g} um largest side of cap_mim_m3_1")
+    if abs(round(value / kit.MIM_GRID) * kit.MIM_GRID - value) > SLACK:
+        _fail(source, key, f"{value:g} um is off the {kit.MIM_GRID:g} um grid on which Magic's generator draws the capacitor")
+    return value
+
+
 def _mim_array(source, data, path, cell, kit_name):
     _keys(source, data, path, MIM_KEYS, MIM_OPTIONAL)
 
@@ -669,20 +710,7 @@ def _mim_array(source, data, path, cell, kit_name):
         return _join(path, name)
 
     # unit size
-    sides = {}
-    for side in ("w", "l"):
-        value = _size(source, key(side), data[side])
-        if value < kit.MIM_LEAST - SLACK:
-            _fail(source, key(side), f"{value:g} um is below the {kit.MIM_LEAST:g} um least side of cap_mim_m3_1")
-        if value > kit.MIM_MOST + SLACK:
-            _fail(source, key(side), f"{value:g} um is above the {kit.MIM_MOST:g} um largest side of cap_mim_m3_1")
-        if abs(round(value / kit.MIM_GRID) * kit.MIM_GRID - value) > SLACK:
-            _fail(
-                source,
-                key(side),
-                f"{value:g} um is off the {kit.MIM_GRID:g} um grid on which Magic's generator draws the capacitor",
-            )
-        sides[side] = value
+    sides = {side: _mim_side(source, key(side), data[side]) for side in ("w", "l")}
 
     # groups
     groups_key = key("groups")

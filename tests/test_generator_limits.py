@@ -71,3 +71,33 @@ def test_one_wide_finger_narrows_the_column_below_its_straps(tmp_path):
 def test_too_few_columns_for_the_bands_is_refused(tmp_path):
     with pytest.raises(requests.RequestError, match="15 elements in bands of 3 make 5 bands, more than the 3"):
         spec(tmp_path, "feedback_dac", per_band=3)
+
+
+# the bridge: neighbouring units 1.8 um apart alternate between two tiers, so a tier's capacitors stand 3.6 um
+# apart, and capm.11 keeps each 1.34 um from the next one's bottom plate, 0.2 um wider than the capacitor
+
+def test_bridge_at_the_widest_that_keeps_the_capacitor_space(tmp_path):
+    dac = spec(tmp_path, "feedback_dac", bridge={"device": "cap_mim_m3_1", "w": 6.5, "l": 2.06})
+    feedback_dac.draw(dac)
+
+
+def test_bridge_past_the_capacitor_space_is_refused(tmp_path):
+    dac = spec(tmp_path, "feedback_dac", bridge={"device": "cap_mim_m3_1", "w": 6.5, "l": 2.07})
+    with pytest.raises(LayoutError, match=re.escape("feedback_dac: bridge capacitors 2.07 um wide, 3.60 um apart in a "
+                                                    "tier, come closer than 1.34 um to the next one's bottom plate")):
+        feedback_dac.draw(dac)
+
+
+def test_bridge_needs_two_stripes_per_unit(tmp_path):
+    with pytest.raises(requests.RequestError, match="the units have 4"):
+        spec(tmp_path, "feedback_dac", resistors__stripes_per_unit=4)
+
+
+def test_bridge_joins_each_inner_end_to_its_own_strap(tmp_path):
+    dac = spec(tmp_path, "feedback_dac")
+    bridges = [line.split() for line in feedback_dac.netlist_lines(dac) if line.startswith("XC")]
+    assert len(bridges) == 30
+    assert ["XCrp_3", "np_3", "rp_3_1", "sky130_fd_pr__cap_mim_m3_1", "w=6.5", "l=2"] in bridges
+    assert ["XCrm_14", "nm_14", "rm_14_1", "sky130_fd_pr__cap_mim_m3_1", "w=6.5", "l=2"] in bridges
+    straps = {line.split()[2] for line in feedback_dac.netlist_lines(dac) if line.startswith("XR")}
+    assert {bridge[2] for bridge in bridges} <= straps

@@ -60,6 +60,7 @@ class Array:
     open_strap: str | None = None
     no_contact: str | None = None
     top: str = "synthetic"
+    bridge: str | None = None
 
 
 def box(shapes, layer, x1, y1, x2, y2):
@@ -70,8 +71,10 @@ def draw(array, path):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(array.top)
-    names = ("poly", "marker", "implant", "licon", "li1", "mcon", "met1", "via1", "met2", "tap", "psdm")
-    specs = ((66, 20), (66, 13), (79, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (65, 44), (94, 20))
+    names = ("poly", "marker", "implant", "licon", "li1", "mcon", "met1", "via1", "met2", "tap", "psdm",
+             "via2", "met3", "via3", "met4", "capm")
+    specs = ((66, 20), (66, 13), (79, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (65, 44), (94, 20),
+             (69, 44), (70, 20), (70, 44), (71, 20), (89, 44))
     shapes = {name: [] for name in names}
     columns = ["dummy"] * array.left + [unit for unit in array.order for _ in range(2)] + ["dummy"] * array.right
     nets = []
@@ -119,6 +122,23 @@ def draw(array, path):
             track = tracks[net]
             box(shapes, "met1", centre - 160, track - 160, centre + 160, 1000)
             box(shapes, "via1", centre - 130, track - 130, centre + 130, track + 130)
+    # a capacitor from each unit's second end to its strap, as the DAC's bridge: its bottom plate on metal3
+    # under the strap, its top plate reached by via3 from a metal4 wire up from the end's pad
+    if array.bridge:
+        for unit, (left, right) in members.items():
+            x, strap, foot = right + WIDTH // 2, HEIGHT - HEAD // 2, 1500
+            for y in (strap, foot):
+                box(shapes, "via1", x - 130, y - 130, x + 130, y + 130)
+                box(shapes, "met2", x - 220, y - 220, x + 220, y + 220)
+                box(shapes, "via2", x - 140, y - 140, x + 140, y + 140)
+            box(shapes, "met3", x - 600, strap - 3000, x + 600, strap + 250)
+            if array.bridge == "plate":
+                box(shapes, "capm", x - 400, strap - 2800, x + 400, strap - 1500)
+            box(shapes, "via3", x - 100, strap - 2300, x + 100, strap - 2100)
+            box(shapes, "met3", x - 250, foot - 250, x + 250, foot + 250)
+            box(shapes, "via3", x - 160, foot - 160, x + 160, foot + 160)
+            box(shapes, "met4", x - 220, foot - 220, x + 220, strap - 2000)
+
     for net, track in tracks.items():
         box(shapes, "met2", x1, track - TRACK // 2, x2, track + TRACK // 2)
         cell.shapes(layout.layer(69, 5)).insert(db.Text(net, db.Trans(db.Vector((x1 + x2) // 2, track))))
@@ -535,3 +555,17 @@ def test_mim_and_pnp_garbled_gds_fail(tmp_path, cell):
     assert code == 2
     assert output[0].startswith(f"error: {gds}: cannot be read as GDS")
     assert output[-1] == "layout check FAIL"
+
+
+# bridge capacitors over the stripes
+
+def test_via3_on_a_capacitor_reaches_its_top_plate_only(tmp_path):
+    code, output, _ = run(tmp_path, Array(bridge="plate"))
+    assert code == 0, output
+
+
+def test_via3_off_a_capacitor_joins_the_strap_to_the_end(tmp_path):
+    code, output, report = run(tmp_path, Array(bridge="plain"))
+    assert code == 1
+    assert row(report, "units") == ["8", "4", "fail"]
+    assert "stripe 4 join na and na, which no unit of the request does" in failures(output)

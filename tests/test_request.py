@@ -100,6 +100,7 @@ def test_dac_element_spec():
     assert (element.dump.device, element.dump.w, element.dump.l) == ("pfet_01v8_lvt", 2, 0.35)
     assert (element.logic_n.device, element.logic_n.w, element.logic_n.l) == ("nfet_01v8", 1, 0.18)
     assert (element.logic_p.device, element.logic_p.w, element.logic_p.l) == ("pfet_01v8", 1.26, 0.15)
+    assert (element.bridge.device, element.bridge.w, element.bridge.l) == ("cap_mim_m3_1", 6.5, 2)
 
 
 def test_optional_keys_default(tmp_path):
@@ -412,3 +413,30 @@ def test_bad_nets(tmp_path, nets):
 def test_bad_ports(tmp_path, ports, key, text):
     message = refused(variant(tmp_path, "resistor_array", {"ports": ports}), key)
     assert text in message
+
+
+# the bridge from each unit's inner end to its strap
+
+def test_dac_without_bridge(tmp_path):
+    assert load(variant(tmp_path, "feedback_dac", {"bridge": DROP})).bridge is None
+
+
+@pytest.mark.parametrize(
+    "changes, key, words",
+    [
+        ({"bridge.device": "cap_mim_m3_2"}, "bridge.device", "the bridge is a cap_mim_m3_1"),
+        ({"bridge.w": 1.99}, "bridge.w", "below the 2 um least side of cap_mim_m3_1"),
+        ({"bridge.l": 30.01}, "bridge.l", "above the 30 um largest side of cap_mim_m3_1"),
+        ({"bridge.w": 6.505}, "bridge.w", "off the 0.01 um grid"),
+        ({"bridge.l": DROP}, "bridge.l", "required key is missing"),
+        ({"bridge.c": 30}, "bridge.c", "unknown key"),
+        ({"resistors.stripes_per_unit": 4}, "bridge", "the units have 4"),
+    ],
+)
+def test_bridge_refused(tmp_path, changes, key, words):
+    assert words in refused(variant(tmp_path, "feedback_dac", changes), key)
+
+
+def test_bridge_of_least_and_largest_sides(tmp_path):
+    bridge = load(variant(tmp_path, "dac_element", {"bridge.w": 2, "bridge.l": 30})).bridge
+    assert (bridge.w, bridge.l) == (2, 30)

@@ -176,7 +176,7 @@ def test_segment_names_taken_by_the_netlist_are_refused():
 
 def test_periods_come_from_the_deck():
     assert settling_run.periods((ROOT / "benches" / "settling.sp").read_text()) == 2
-    assert settling_run.periods((ROOT / "benches" / "settling_steps.sp").read_text()) == 3
+    assert settling_run.periods((ROOT / "benches" / "settling_steps.sp").read_text()) == 2
 
 
 @pytest.mark.parametrize("lines, words", [
@@ -293,12 +293,12 @@ def test_garbled_netlist_fails_the_run(tmp_path):
 
 
 def test_code_step_deck_with_split_stripes(tmp_path):
-    tools = fake_ngspice(tmp_path, f"cp {CASES / 'settling_alone_three_periods.txt'} settling.txt\necho done\n")
+    tools = fake_ngspice(tmp_path, f"cp {CASES / 'settling_alone_above_inside.txt'} settling.txt\necho done\n")
     done = command(tmp_path, tools, "benches/settling_steps.sp", "--segments", "4")
     folder = tmp_path / "run"
 
     assert done.returncode == 0, done.stderr
-    assert "settle_ns = 50.4" in done.stdout and "e7" not in done.stdout
+    assert "settle_ns = 49.612" in done.stdout and "e7" not in done.stdout
     joined = (folder / "joined.spice").read_text()
     assert "2 capacitors kept, each of 1 res_xhigh_po stripes as 4 segments" in joined
     assert "X1_3 X1_s3 rp_1 vss sky130_fd_pr__res_xhigh_po_0p69 l=126.75" in joined
@@ -343,19 +343,38 @@ def test_missing_deck_fails_the_run(tmp_path):
 
 
 def test_waveform_of_other_periods_than_the_deck_fails_the_run(tmp_path):
-    tools = fake_ngspice(tmp_path, f"cp {CASES / 'settling_alone_above_outside.txt'} settling.txt\necho done\n")
+    tools = fake_ngspice(tmp_path, f"cp {CASES / 'settling_alone_three_periods.txt'} settling.txt\necho done\n")
     done = command(tmp_path, tools, "benches/settling_steps.sp", "--segments", "4")
 
     assert done.returncode != 0 and done.stdout == ""
-    assert "d_0 has 5 edges where the deck makes 7" in done.stderr
+    assert "d_0 has 7 edges where the deck makes 5" in done.stderr
 
 
 def test_deck_without_periods_fails_before_the_simulation(tmp_path):
     tools = fake_ngspice(tmp_path, "touch ran\necho done\n")
     deck = tmp_path / "bare.sp"
-    deck.write_text((ROOT / "benches" / "settling_steps.sp").read_text().replace(".param periods=3\n", ""))
+    deck.write_text((ROOT / "benches" / "settling_steps.sp").read_text().replace(".param periods=2\n", ""))
     done = command(tmp_path, tools, str(deck))
 
     assert done.returncode != 0 and done.stdout == ""
     assert "needs exactly one line .param periods=N" in done.stderr
     assert not (tmp_path / "run" / "ran").exists()
+
+
+def test_split_names_segments_apart_from_devices_and_from_nets():
+    # a net x2_0 beside a stripe X2 is no clash, since SPICE names devices and nets apart
+    text = "X2 a b vss sky130_fd_pr__res_xhigh_po_0p69 l=507\nX3 x2_0 d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18"
+    split, stripes = settling_run.split(text, 2)
+    assert stripes == 1
+    assert split.split("\n")[:2] == ["X2_0 a X2_s1 vss sky130_fd_pr__res_xhigh_po_0p69 l=253.5",
+                                     "X2_1 X2_s1 b vss sky130_fd_pr__res_xhigh_po_0p69 l=253.5"]
+
+
+@pytest.mark.parametrize("line, clash", [
+    ("X2_1 c d vss sky130_fd_pr__res_xhigh_po_0p69 l=1", "X2_1"),
+    ("X9 X2_s1 d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.18", "X2_s1"),
+])
+def test_split_refuses_a_segment_name_that_is_taken(line, clash):
+    text = "X2 a b vss sky130_fd_pr__res_xhigh_po_0p69 l=507\n" + line
+    with pytest.raises(settling_run.Failed, match=f"would take the name {clash}, which the netlist already uses"):
+        settling_run.split(text, 2)
