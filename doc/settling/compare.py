@@ -29,7 +29,7 @@ toggled, held_on, held_off = 2, 6, 7
 
 # code steps beyond the bench's four: elements toggling with element 0, and those held on
 steps = {"step3": ((8, 9), range(1, 8)), "full_scale": (range(1, 15), ())}
-steps_segments = 8
+steps_segments = 4
 
 
 def deck(corner, cells, maximum_step=None):
