@@ -36,17 +36,17 @@ The table keeps the faults found in the release-1 plan before design work began,
      - Magic's multi-stripe resistor generator puts the DAC over its 40,000 um^2 area.
      - high
      - Single-stripe generator cells at the request's pitch (0.90 um).
-     - Signoff DRC of resistor_array, dac_element and feedback_dac at 0.90 um passes, and the area row reads 38,637 um^2 for feedback_dac (``signoff run signoff/dac.toml``).
+     - Signoff DRC of resistor_array, dac_element and feedback_dac at 0.90 um passes, and the area row reads 38,675 um^2 for feedback_dac (``signoff run signoff/dac.toml``).
    * - 6
      - Settling read the total output current, which carries the substrate-capacitance tail of every resistor.
      - medium
      - The figure is the toggled element's own current, from a second run with that element disabled and the outputs forced to the first run's voltages, judged against 0.1 % of that element's current. One comparison with resistors split into 16 segments.
-     - Row settling in ``signoff run signoff/dac.toml`` (``benches/settling.sp`` through ``benches/settling_run.py`` on the extracted block at the seven corners, worst 39.04 ns at ss_hot), and the 16-segment comparison in ``python3 doc/settling/compare.py segments``, whose difference is carried: 46.1 ns at ss_hot, and 46.7 ns for an edge after a 400 ns hold (the feedback DAC datasheet, Settling, names the runs). The comparison was to agree within 5 ns and does not at tt_cold, ss_cold and ss_hot (up to 7.04 ns), which stays open in ``signoff/pending``.
+     - Row settling in ``signoff run signoff/dac.toml`` (``benches/settling.sp`` through ``benches/settling_run.py`` on the extracted block at the seven corners, worst 36.39 ns at ss_hot), and the 16-segment comparison in ``python3 doc/settling/compare.py segments``, whose difference is carried: 42.4 ns at ss_hot (the feedback DAC datasheet, Settling, names the runs). The comparison was to agree within 5 ns and does not at ss_hot (6.02 ns), which stays open in ``signoff/pending``.
    * - 7
      - The switch was sized on 3.2 MOhm, but ss_cold pairs with res low, 2.72 MOhm.
      - medium
      - Switch share taken against the res corner's own resistor value.
-     - The switches bench on the extracted feedback_dac at every corner, worst 0.0778 % at ss_cold, and the W/4 fault switch_width, 0.304 % at ss_cold (``signoff sim signoff/dac.toml switches``).
+     - The switches bench on the extracted feedback_dac at every corner, worst 0.0768 % at ss_cold, and the W/4 fault switch_width, 0.303 % at ss_cold (``signoff sim signoff/dac.toml switches``).
    * - 8
      - The CI budget left out the second pass of the Monte Carlo rows that the calibrated-error fault makes.
      - medium
@@ -66,12 +66,17 @@ The table keeps the faults found in the release-1 plan before design work began,
      - A conducting PMOS switch has its highest on-resistance at ss and 1.89 V, where the body bias is largest, and no locked corner has that supply. An 11 um switch reaches 0.1055 % there (device alone) against 0.1 %.
      - medium
      - Steering switches widened to 14 um. The project row element_switch_error runs the element bench at 1.71 V and 1.89 V at every corner, and the optimiser's switch constraint is to include ss at 1.89 V, -40 C and res low.
-     - Row element_switch_error on the extracted dac_element and row switch_error_ss_1v89 on the extracted feedback_dac, 0.0900 % at ss_cold with vdd 1.89 V (``signoff sim signoff/dac.toml switches --corner ss_cold``). The device sweep is in the switch width study (``python3 doc/switch_sizing/sweep.py``). Not built yet: the optimiser.
+     - Row element_switch_error on the extracted dac_element and row switch_error_ss_1v89 on the extracted feedback_dac, 0.0889 % at ss_cold with vdd 1.89 V (``signoff sim signoff/dac.toml switches --corner ss_cold``). The device sweep is in the switch width study (``python3 doc/switch_sizing/sweep.py``). Not built yet: the optimiser.
    * - 12
      - A settling figure taken as toggling run minus a run with the element held at d = 0 settles to twice the element current after a rising edge and to zero after a falling one, and keeps the other elements' tails.
      - medium
      - The rule of row 6: the second run disables the element and forces the outputs to the first run's voltages.
      - ``benches/settling.py`` judges each output's own current from the disabled replay against 0.1 % of its own final value, on both edges, in row settling of ``signoff run signoff/dac.toml`` at the seven corners; ``tests/test_settling_post.py`` covers recorded rising and falling edges, and ``tests/test_settling_run.py`` the command that runs the deck.
+   * - 13
+     - A code step of four, normal below overload, left an element's current 70 ns from 0.1 % at ss_hot.
+     - high
+     - A 30 fF MiM bridge from each inner node to its resistor's middle; reordered gate straps.
+     - Row settling_step4.
 
 Input attenuator
 ----------------

@@ -1,7 +1,7 @@
 Feedback DAC
 ============
 
-The feedback DAC of the third-order continuous-time modulator has 15 unit elements. In element k, ``rp_k`` runs from vrefp to the inner node ``np_k`` and ``rm_k`` from vrefm to ``nm_k``, 3.2 MOhm each. With ``d_k`` at 1 two steering switches connect ``np_k`` to outp and ``nm_k`` to outn, and with ``d_k`` at 0 two others cross them. The resistor currents never stop, so a data change only moves a constant current between the virtual grounds. With ``en_k`` at 0 the steering switches are off and two dump switches hold the inner nodes at vcm, which removes the element for calibration. The steering gates are ``gp = nand(d, en)`` and ``gn = nand(not d, en)``.
+The feedback DAC of the third-order continuous-time modulator has 15 unit elements. In element k, ``rp_k`` runs from vrefp to the inner node ``np_k`` and ``rm_k`` from vrefm to ``nm_k``, 3.2 MOhm each. With ``d_k`` at 1 two steering switches connect ``np_k`` to outp and ``nm_k`` to outn, and with ``d_k`` at 0 two others cross them. The resistor currents never stop, so a data change only moves a constant current between the virtual grounds. With ``en_k`` at 0 the steering switches are off and two dump switches hold the inner nodes at vcm, which removes the element for calibration. The steering gates are ``gp = nand(d, en)`` and ``gn = nand(not d, en)``. A bridge capacitor from each inner node to the middle of its resistor lets the resistor's current follow a shift of the virtual grounds quickly (Settling).
 
 =============== ==================================================== ===============================================
 device          kit device and size                                  per element
@@ -10,6 +10,7 @@ unit resistor   res_xhigh_po_0p69, two 507 um stripes in series      two (rp, rm
 steering switch pfet_01v8_lvt, 14 um as two 7 um fingers, L 0.35     four, interdigitated in pairs with dummy fingers
 dump switch     pfet_01v8_lvt, 2 um, L 0.35                          two
 gate drive      nfet_01v8 1 um, L 0.18, pfet_01v8 1.26 um, L 0.15    two NAND2 and an inverter
+bridge          cap_mim_m3_1, 6.5 um by 2 um, about 30 fF            two, one per resistor
 =============== ==================================================== ===============================================
 
 The gate drive's nfets are 1 um by 0.18 um, the W/L of a 0.84 um device at the minimum length. At -40 C on the ff corner ngspice does not converge by newton iteration on a minimum-length nfet_01v8 whose gate is high and whose drain is held only by its own channel, as the stack node of a NAND2 is, so every operating point of the elements bench went through gmin stepping at ff_cold. At 0.18 um none does, and the equal W/L keeps the settling figure (the CI time report).
@@ -37,7 +38,9 @@ Layout
 
 The 60 stripes stand in one row at 0.90 um pitch. The left half holds elements 0, 14, 1, 13 and so on down to 7, alternating between rp and rm, and the right half mirrors it with the other resistor of each element, so a linear gradient cancels within every element. A dummy stripe tied to vss closes each end of the row, and a p+ substrate ring with li1 and met1 encloses the array. Both terminals of every resistor lie at the bottom edge and drop to one met2 channel track per net.
 
-Under the array the 15 element columns stand in four bands of four (the last holds three), each a row of switches and two rows of gate drive, joined by met3 straps. The inner nodes rise to the channel on met4 at positions that differ for every band.
+The bridge capacitors stand over the top ends of the stripes in two tiers, neighbouring resistors taking alternate tiers. Each bottom plate lies under the strap that joins its resistor's two stripes and reaches it through a via stack, and each top plate is reached by a wire that rises over the stripes from the inner node's terminal, on met2 to the lower tier and on met4 to the upper, so that no two neighbouring wires share a layer.
+
+Under the array the 15 element columns stand in four bands of four (the last holds three), each a row of switches and two rows of gate drive, joined by met3 straps. The block straps of outp, outn, vcm, vdd and vss stand between the two halves of every band, so that no column lies more than two columns from them along the met2 tracks of its switch row. In each column the met4 drops of the inner nodes come first, at positions that differ for every band, and then the met3 straps of gn, gp, d, db and en. A data edge couples the steering gates into the inner nodes and the outputs, and gn, not gp, stands beside the last drop, because a data edge then kicks the common mode of the virtual grounds less.
 
 .. image:: feedback_dac/layout.png
    :alt: the whole feedback DAC, turned so the stripes run left to right
@@ -45,12 +48,12 @@ Under the array the 15 element columns stand in four bands of four (the last hol
 .. image:: feedback_dac/bands.png
    :alt: the four bands of element columns under the array
 
-``make update-views`` draws both pictures from the GDS. The block measures 58.19 um by 661.66 um, 38,675 um^2 (run L), and ``tests/test_cells.py`` holds the generator's own placement to the GDS's bounding box within 0.01 um.
+``make update-views`` draws both pictures from the GDS. The block measures 58.19 um by 661.66 um, 38,675 um^2 (run Q), and ``tests/test_cells.py`` holds the generator's own placement to the GDS's bounding box within 0.01 um.
 
 Layout check
 ------------
 
-Extraction sees neither the dummies nor the ring nor the order of the units, so ``make check`` runs ``python3 -m sielay.layout_check`` on the GDS. It traces every stripe to a labelled net and compares the order of the units and the end dummies with the specification, and the ring must be one closed loop on tap, li1 and met1 around the stripes. In run A it found 62 stripes forming 30 units and two dummies, in order, inside a closed ring, and the planted faults (a missing end dummy, a 0.30 um ring gap, two swapped units, and the strap of ``rp_3`` left out for LVS) were all caught.
+Extraction sees neither the dummies nor the ring nor the order of the units, so ``make check`` runs ``python3 -m sielay.layout_check`` on the GDS. It traces every stripe to a labelled net and compares the order of the units and the end dummies with the specification, and the ring must be one closed loop on tap, li1 and met1 around the stripes. In run A it found 62 stripes forming 30 units and two dummies, in order, inside a closed ring, and the planted faults (a missing end dummy, a 0.30 um ring gap, two swapped units, and the strap of ``rp_3`` left out for LVS) were all caught. A via3 on a bridge capacitor's plate reaches the top plate and not the metal3 under it, so the trace does not join a bottom plate to its inner node.
 
 Calibration
 -----------
@@ -73,40 +76,29 @@ The table is also solved directly with ``numpy.linalg.solve`` (equations 6.1 to 
 Results
 -------
 
-Every figure of the table is from run L, on the extracted block, except that of settling_step4, which is from run N.
+Every figure of the table is from run Q, on the extracted block, but that of settling_step4, which is from run W.
 
 ==================== ===================================== =========== ============ ======================
 row                  figure                                limit       worst        at
 ==================== ===================================== =========== ============ ======================
 unit_current         mean element step                     445 to 492  468.97 nA    tt alone
-unit_mismatch        element variance, mean of 40 samples  0.04 %^2    0.0146 %^2   every corner
-switch_error         drop across the conducting switch     0.1 %       0.0779 %     ss_cold
-switch_error_ss_1v89 the same at vdd 1.89 V                0.1 %       0.0900 %     ss_cold
-calibrated_error     corrected over uncorrected code error 0.125       0.1045       ss_cold, sample 16 of 40
-calibrated_error_tt  the same, typical samples only        0.125       0.0446       tt, sample 13
+unit_mismatch        element variance, mean of 40 samples  0.04 %^2    0.0142 %^2   every corner
+switch_error         drop across the conducting switch     0.1 %       0.0768 %     ss_cold
+switch_error_ss_1v89 the same at vdd 1.89 V                0.1 %       0.0889 %     ss_cold
+calibrated_error     corrected over uncorrected code error 0.125       0.1151       ss_cold, sample 1 of 40
+calibrated_error_tt  the same, typical samples only        0.125       0.0382       tt, sample 13
 area                 block area                            40,000 um^2 38,675 um^2
-settling             element current within 0.1 %,         50 ns       38.94 ns     ss_hot
+settling             element current within 0.1 %,         50 ns       36.39 ns     ss_hot
                      code step of two
-settling_step4       element 0 within 0.1 %, code step of  50 ns       69.83 ns     ss_hot, missed
-                     four, stripes as 8 segments
+settling_step4       element 0 within 0.1 %, code step of  50 ns       43.33 ns     ss_hot
+                     four, stripes as 4 segments
 ==================== ===================================== =========== ============ ======================
 
-The element current follows the sheet resistance at the res corners (about 15 %), as the modulator's input resistors do, so row unit_current is held at tt alone. The calibrated-error figure is the worst of the 40 samples that CI runs at each corner. Samples beyond those 40 at ss_cold miss the row, so it stays in ``signoff/pending`` until a run of the further samples meets it.
+The element current follows the sheet resistance at the res corners (about 15 %), as the modulator's input resistors do, so row unit_current is held at tt alone. The calibrated-error figure is the worst of the 40 samples that CI runs at each corner. Samples beyond those 40 at ss_cold miss the row: of 300 fixed-seed samples there, 4 are over 0.125, the worst 0.1538 (run U). The row stays in ``signoff/pending`` until a run of the further samples meets it.
 
-Row calibrated_error_tt, the project's own, holds the typical samples of calibrated_error, so that the short-resistor fault is judged on 40 runs rather than 280. The settling figure the design must meet is under Settling.
+Row calibrated_error_tt, the project's own, holds the typical samples of calibrated_error, so that the short-resistor fault is judged on 40 runs rather than 280. The settling figures are under Settling.
 
-The calibrated-error figure is 0.041 to 0.055 at the other corners. Its worst sample is set by the currents that disabled elements still give, up to 0.025 nA (about 5e-5 D), which enter the measured differences but not the code levels. A sample's figure also moves with the mismatch that its MOS devices draw: the same extraction with its MOS devices listed in another order reads 0.0373 where it read 0.0177 in one sample at ss_cold. It moves by one field step, too, where a field lies within a femtoampere of a rounding boundary: run T1 of the CI time report, of the same code as run L, reads 0.1008 for the worst sample (the CI time report, Agreement). Most of the residual current comes from the outp and outn wiring, up to 231 Ohm from the pin to a switch, through which one element's current moves the bus voltage that the others see (run G, on the block with the earlier gate drive of 0.84 um by 0.15 um nfets, whose samples drew other mismatch for the MOS devices):
-
-=========== ============ ================= =========
-sample      nets joined  largest residual  cal_ratio
-=========== ============ ================= =========
-tt, 13      none         0.0094 nA         0.0566
-tt, 13      outp, outn   0.0020 nA         0.0170
-ss_cold, 13 none         0.0247 nA         0.1015
-ss_cold, 13 every net    0.0143 nA         0.0457
-=========== ============ ================= =========
-
-The 0.014 nA that stays at ss_cold with every wire resistance removed comes from the devices, which these runs do not separate.
+The calibrated-error figure is 0.032 to 0.057 at the other corners. Its worst samples are well matched parts, whose raw code error is small, with the currents that disabled elements still give, up to 0.025 nA (about 5e-5 D), which enter the measured differences but not the code levels. Part of the residual comes from the met2 tracks that the elements of a band share on outp and outn, because the other elements' currents move the track voltage that an element's switch sees, the more so the farther the element lies from the block straps. That is why the straps stand between the halves of every band. The rest comes from the devices and the other nets. Over the 300 samples at ss_cold the largest residual of a sample averages 0.0164 nA. A sample's figure also moves with the mismatch that its devices draw, and every layout that lists its devices in another order draws other parts: the same extraction with its MOS devices listed in another order reads 0.0373 where it read 0.0177 in one sample at ss_cold, and it moves by one field step where a field lies within a femtoampere of a rounding boundary (the CI time report, Agreement).
 
 .. image:: feedback_dac/element_deviation.png
    :alt: histogram of the element deviations over the 40 samples at tt
@@ -114,37 +106,53 @@ The 0.014 nA that stays at ss_cold with every wire resistance removed comes from
 .. image:: feedback_dac/code_error.png
    :alt: code error of the sample at tt with the largest one, before and after calibration
 
-Both pictures are from run L. The element sigma at tt, about 0.12 %, is what the kit's mismatch coefficient predicts.
+Both pictures are from run Q. The element sigma at tt, about 0.12 %, is what the kit's mismatch coefficient predicts.
 
 Settling
 --------
 
-``benches/settling.sp`` drives a behavioural first integrator (82 dB, 33.7 MHz, 200 kOhm, 4 pF per side) from the extracted block, with elements 0 and 7 toggling at 1.536 MHz, a code step of two elements between codes 6 and 8. A replay instance of each has the element disabled and its outputs driven by copies of the virtual grounds, so the difference of the two is the element's own current. ``benches/settling.py`` judges both edges of the second period, after the first has brought the toggling into its periodic state, from the 50 % point of the data edge until each output's own current stays within 0.1 % of its final value.
+A step of k elements in the code shifts the virtual grounds by about 0.55 mV per element, the input that the integrator needs for its new slope, and every conducting element's current follows that shift through its resistor. The substrate capacitance spread along the resistor's 1014 um would draw the current's answer out into a tail of some tens of ns. The bridge capacitor carries the charge that the middle of the resistor needs as soon as the inner node moves, so that slow part of the tail all but goes. What remains is set by the inner-node capacitance, which the conducting switch charges while the virtual grounds settle, and by how far a data edge kicks the virtual grounds, which the order of the gate straps keeps small (Layout).
+
+``benches/settling.sp`` drives a behavioural first integrator (82 dB, 33.7 MHz, 200 kOhm, 4 pF per side) from the extracted block, with elements 0 and 7 toggling at 1.536 MHz, a code step of two elements between codes 6 and 8. A replay instance of each has the element disabled and its outputs driven by copies of the virtual grounds, so the difference of the two is the element's own current. ``benches/settling.py`` judges both edges of the last period, after the first has brought the toggling into its periodic state, from the 50 % point of the data edge until each output's own current stays within 0.1 % of its final value, and fails a run whose final current still moves from one period to the next.
 
 ``benches/settling_run.py`` joins the pieces of every extracted net, which keeps the capacitance and drops the wire resistance. A corner then takes about 90 s instead of 10 to 20 min and reads within 0.16 ns of the block with its wire resistance (runs A and E).
 
-The extraction lumps each stripe's substrate capacitance at its two ends, which shortens the tail that the capacitance spread along the stripe gives. ``python3 doc/settling/compare.py segments CORNER`` runs the schematic with each stripe as one kit device and as 16 segments, and the difference is carried:
+The loop makes code steps of three and four below overload. ``benches/settling_steps.sp`` toggles element 0 together with elements 8, 9 and 10, a code step of four between codes 7 and 11, with elements 1 to 7 held on and 11 to 14 held off, and a single replay instance has element 0 disabled. Its command, ``python3 benches/settling_run.py benches/settling_steps.sp --segments 4``, joins the nets as for the step of two and splits every res_xhigh_po stripe into 4 kit segments in series on the stripe's own substrate net, which spreads the capacitance that the extraction puts at the stripe's two ends along it. ``python3 doc/settling/compare.py steps NETLIST CORNER`` runs the same deck on an extracted netlist, joined and split in the same way, with element 0 toggling together with elements 8 and 9 (a step of three, codes 7 and 10) and with every element toggling (codes 0 and 15):
+
+======== =========== =========== =========== ==========
+corner   step of two step of 3   step of 4   0 to 15
+======== =========== =========== =========== ==========
+tt       35.68       38.34       40.98       52.95
+tt_cold  35.18                   40.62
+tt_hot   35.92                   41.11
+ss_cold  35.25                   41.16
+ss_hot   36.39       40.39       43.33       55.40
+ff_cold  34.48                   39.17
+ff_hot   35.34                   39.34
+======== =========== =========== =========== ==========
+
+Figures are in ns, the step of two from run Q, the step of four from run W and the others from run T on run Q's extraction. Row settling holds the step of two and row settling_step4 the step of four to 50 ns. The full-scale step, which the loop makes only in overload, settles in 55.4 ns at ss_hot; it is recorded without a limit. With its stripes as 8 segments the step of four reads 43.52 ns at ss_hot (run Q, whose bench had 8), and as 16 segments 43.88 ns (run V).
+
+The step of two is judged on the stripes as extracted. ``python3 doc/settling/compare.py segments CORNER`` runs the schematic with each stripe as one kit device and as 16 segments, and the difference is carried:
 
 ======== ============ ============================ =========
 corner   extracted    16 segments less 2 pieces    carried
 ======== ============ ============================ =========
-tt       37.21        +4.39                        41.60
-tt_cold  36.35        +5.05                        41.40
-tt_hot   37.76        +4.27                        42.03
-ss_cold  35.63        +6.78                        42.41
-ss_hot   38.94        +7.04                        45.98
-ff_cold  35.57        +3.24                        38.81
-ff_hot   35.90        +2.79                        38.69
+tt       35.68        +3.24                        38.92
+tt_cold  35.18        +3.25                        38.43
+tt_hot   35.92        +3.08                        39.00
+ss_cold  35.25        +3.84                        39.09
+ss_hot   36.39        +6.02                        42.41
+ff_cold  34.48        +2.56                        37.04
+ff_hot   35.34        +1.50                        36.84
 ======== ============ ============================ =========
 
-Figures are in ns, extracted from run L and differences from run B, whose schematic had the earlier gate drive of 0.84 um by 0.15 um nfets. The worst, 46.0 ns at ss_hot, meets the row's 50 ns, and with the earlier gate drive an edge after a 400 ns hold carried 46.7 ns there, 39.23 ns extracted and 7.43 ns of difference (run F). The design review asks the two to agree within 5 ns, which they do not at tt_cold, ss_cold and ss_hot, so that item is open in ``signoff/pending``. The figure is set mostly by the inner-node capacitance, which the conducting switch charges while the virtual ground settles.
-
-The figures hold for a code step of two. Larger steps are measured with their own deck, below.
+Figures are in ns, extracted from run Q and differences from run S. The worst, 42.4 ns at ss_hot, meets the row's 50 ns. The design review asks the two to agree within 5 ns, which they do not at ss_hot, so that item is open in ``signoff/pending``. The bench of the step of four, whose stripes are split, needs no carried difference.
 
 .. image:: feedback_dac/settling.png
    :alt: own current of elements 0 and 7 around the rising and the falling edge of the second period at ss_hot, with the 0.1 % band
 
-The picture shows the own currents around both judged edges at ss_hot (run M).
+The picture shows the own currents of the step of two around both judged edges at ss_hot (run R).
 
 ``python3 doc/settling/compare.py hand`` puts ideal elements into the bench, against tau = (C + 15 Cn) / (C wt + 1/Rin) and an own-current tail of dV (1/R - Cn/tau) exp(-t/tau) (run B):
 
@@ -155,28 +163,10 @@ inner-node capacitance     by hand, ns  bench, ns difference
 100 fF on every inner node 27.54        27.25     -1.1 %
 ========================== ============ ========= ==========
 
-The loop makes code steps of three and four below overload. After a step of k elements the virtual grounds shift by about 0.55 mV per element, and every conducting element's current follows that shift through its stripes, whose substrate capacitance draws out the tail. ``benches/settling_steps.sp`` toggles element 0 together with elements 8, 9 and 10 between codes 7 and 11, with elements 1 to 7 held on and 11 to 14 held off, and a single replay instance has element 0 disabled. Its command, ``python3 benches/settling_run.py benches/settling_steps.sp --segments 8``, joins the nets as for the step of two and splits every res_xhigh_po stripe into 8 kit segments in series on the stripe's own substrate net, which spreads the capacitance along the stripe instead of lumping it at its ends. The integrator does not hold the common mode of the virtual grounds, which moves by about 0.5 mV between the two codes and settles over several periods, so the deck runs three periods and the third is judged. After a single period the final own current still moved by up to 31 pA from one period to the next, more than the tenth of the band that the judge allows.
-
-Row settling_step4 holds the step of four to 50 ns. It is missed at six corners, so it is open in ``signoff/pending``. ``python3 doc/settling/compare.py steps NETLIST CORNER`` runs the same deck on an extracted netlist, joined and split in the same way, with element 0 toggling together with elements 8 and 9 (codes 7 and 10) and with every element toggling (codes 0 and 15):
-
-======== ========= ========= ==========
-corner   step of 3 step of 4 0 to 15
-======== ========= ========= ==========
-tt       51.76     58.40     73.02
-tt_cold            57.74
-tt_hot             58.62
-ss_cold            60.04
-ss_hot   60.48     69.83     83.84
-ff_cold            53.71
-ff_hot             49.22
-======== ========= ========= ==========
-
-Figures are in ns, the step of four from run N and the others from run P on run N's extraction. The rising edge of the step of four, from code 7 to 11, sets its figure at every corner, and the falling edge settles in 27.0 to 33.6 ns.
-
 Least-area study
 ----------------
 
-``make study`` runs ``study/dac_study.py``: an Optuna study with the constrained TPE sampler (seed 20261223, 200 trials asked four at a time) and, beside it, the exhaustive grid over the same 810 points, both with the same evaluation code. The study writes ``study/trials.csv`` and the grid ``study/grid.csv``; ``dac_study.py winner`` writes the least-area feasible trial's sizes into the generated sizes sections of ``specs/feedback_dac.yaml`` and ``specs/dac_element.yaml``, or the hand-chosen sizes where no trial is feasible.
+``make study`` runs ``study/dac_study.py``: an Optuna study with the constrained TPE sampler (seed 20261223, 200 trials asked four at a time) and, beside it, the exhaustive grid over the same 810 points, both with the same evaluation code. The study writes ``study/trials.csv`` and the grid ``study/grid.csv``; ``dac_study.py winner`` writes the least-area feasible trial's sizes into the generated sizes sections of ``specs/feedback_dac.yaml`` and ``specs/dac_element.yaml``, or the hand-chosen sizes where no trial is feasible. The runs of this section predate the bridge capacitors and the block straps between the halves of the bands, and the study's estimates of what extraction adds were fitted to the block without them.
 
 ================ ===================================== ==================================================
 parameter        values                                note
@@ -254,10 +244,7 @@ run date       commit  what was run
 A   2026-12-23 b363866 ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone under ``taskset -c 0,1``
 B   2026-12-23 8b5ee94 ``python3 doc/settling/compare.py segments CORNER`` at each corner, and ``compare.py hand``
 C   2026-12-23 8b5ee94 ``python3 doc/feedback_dac/calibration_study.py``
-D   2026-12-23 8b5ee94 ``signoff sim signoff/dac.toml settling``
 E   2026-12-22 fe70259 ``signoff sim`` of the settling deck on the extracted netlist with its wire resistance kept
-F   2026-12-23 f4c0c5e a scratch copy of ``benches/settling.sp`` with the first edge 400 ns after the start
-G   2026-12-23 b363866 the elements testbench on copies of run A's folders with the named nets joined, and the pin-to-terminal resistance of each net of the extraction, reduced with numpy
 H   2026-12-23 da09821 ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone under ``taskset -c 0,1``
 K   2026-12-23 b000b65 ``Evaluator.evaluate`` of ``study/dac_study.py`` on the hand-sized point (0.69 um, 2 stripes, 14 um as 2 fingers, 2 um dump, 4 columns), with the stripe at the study's 507.2 um
 G1  2026-12-23 none    ``python3 study/dac_study.py grid`` on the work tree before the generator checks, not committed
@@ -265,10 +252,13 @@ S1  2026-12-23 none    ``python3 study/dac_study.py study`` with 48 trials on th
 W1  2026-12-23 none    ``signoff run signoff/dac.toml`` on a scratch copy with G1's best written by ``dac_study.py winner``, ``make characterisation`` and ``make update-views``
 G2  2026-12-23 b000b65 ``python3 study/dac_study.py grid``, which wrote ``study/grid.csv``
 S2  2026-12-23 b000b65 ``python3 study/dac_study.py study``, which wrote ``study/trials.csv``
-L   2026-12-25 a7f1ea9 ``signoff run signoff/dac.toml -j 2`` on the work tree (run R2 of the CI time report)
-M   2026-12-25 13cc803 ``signoff sim signoff/dac.toml settling`` on the work tree
-N   2026-12-26 e2181bc ``signoff sim signoff/dac.toml settling_steps`` and ``signoff sim signoff/dac.toml settling`` on the work tree, after ``make views``
-P   2026-12-26 3ab6fe3 ``python3 doc/settling/compare.py steps NETLIST tt ss_hot`` on run N's extracted ``feedback_dac.spice``
+Q   2026-12-26 520b4eb ``signoff run signoff/dac.toml`` on the work tree
+R   2026-12-26 520b4eb ``signoff sim signoff/dac.toml settling`` on the work tree
+S   2026-12-26 520b4eb ``python3 doc/settling/compare.py segments CORNER`` at each corner
+T   2026-12-26 31cfbcd ``python3 doc/settling/compare.py steps NETLIST tt ss_hot`` on run Q's extracted ``feedback_dac.spice``
+U   2026-12-26 31cfbcd ``signoff sim signoff/dac.toml elements --corner ss_cold --samples 300`` on the work tree
+V   2026-12-26 520b4eb ``python3 benches/settling_run.py benches/settling_steps.sp --segments 16`` on a copy of run Q's folder of ss_hot
+W   2026-12-26 31cfbcd ``signoff sim signoff/dac.toml settling_steps`` on the work tree
 === ========== ======= ===========================================================================================
 
-Runs F and G used scratch copies that are not committed. The settling deck's working lines are the same in every commit named. ``python3 doc/feedback_dac/plots.py`` redraws the result pictures from the folders of runs L and M, and needs matplotlib (``doc/requirements.txt``).
+The settling deck's working lines are the same in every commit named. ``python3 doc/feedback_dac/plots.py`` redraws the result pictures from the folders of runs Q and R, and needs matplotlib (``doc/requirements.txt``).

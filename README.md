@@ -8,8 +8,8 @@ sielay is a Python library of SKY130 analog layout primitives and of the audio-c
 | switch_pair | specs/switch_pair.yaml | two interdigitated pfet_01v8_lvt switches with dummy fingers |
 | mim_array | specs/mim_array.yaml | two groups of four 10 um cap_mim_m3_1 units in common-centroid order, dummy ring, substrate ring |
 | pnp_tile | specs/pnp_tile.yaml | 1:8 tile of pnp_05v5_W3p40L3p40, the unit in the centre of a 3 x 3 placement, ring |
-| dac_element | specs/dac_element.yaml | one DAC unit element: rp and rm, two steering pairs, two dump switches, NAND2 gate drive |
-| feedback_dac | specs/feedback_dac.yaml | the 15-element feedback DAC: 30 units of 3.2 MOhm in common-centroid order, one switch and gate column per element |
+| dac_element | specs/dac_element.yaml | one DAC unit element: rp and rm with their bridge capacitors, two steering pairs, two dump switches, NAND2 gate drive |
+| feedback_dac | specs/feedback_dac.yaml | the 15-element feedback DAC: 30 units of 3.2 MOhm in common-centroid order, a MiM bridge from each unit's inner end to its middle, one switch and gate column per element |
 | attenuator | specs/attenuator.yaml | the programmable input attenuator: two strings of 13 res_xhigh_po segments with a tap every 1.5 dB from 200 kOhm, a trimmed pfet_01v8_lvt switch per tap, the step decoder |
 
 ## Required tools
