@@ -43,6 +43,9 @@ def read(path):
               *(f"own{element}{output}" for element in judged for output in OUTPUTS)]
     if absent := [name for name in wanted if name not in names]:
         raise Unjudged(f"{path}: the header lacks {', '.join(absent)}")
+    # a column under another name may be an element's own current whose name was garbled
+    if others := [name for name in names if name not in wanted]:
+        raise Unjudged(f"{path}: the header also names {', '.join(others)}, not an element's data or own current")
 
     rows = []
     for number, line in enumerate(lines[1:], start=2):

@@ -278,3 +278,11 @@ def test_disabled_element_not_removed(tmp_path):
         words = line.split()
         rows.append(" ".join(words[:5] + ["0.000000000e+00"] * 2))
     refused(cut(tmp_path, "settling.txt", "\n".join(rows) + "\n"), "do not differ as they should")
+
+
+def test_header_with_an_element_garbled_away_fails(tmp_path):
+    # own7p and own7n named otherwise leave element 7 out of the judged ones, which must fail rather than judge
+    # element 0 alone
+    text = (CASES / "settling_worst_last.txt").read_text().replace("own7p", "cur7p", 1).replace("own7n", "cur7n", 1)
+    refused(cut(tmp_path, "settling.txt", text),
+            "the header also names v(d_7), cur7p, cur7n, not an element's data or own current")
