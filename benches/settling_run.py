@@ -8,7 +8,9 @@ capacitance-only extraction gives it. With the wire resistance in, one corner to
 for three instances of the block, against about 90 s joined, and the two read within 0.16 ns of each
 other (the feedback DAC datasheet, Settling). With --segments N, every res_xhigh_po stripe becomes N
 kit devices in series, which spreads along the stripe the substrate capacitance that the extraction
-puts at its two ends. The figures are printed as benches/settling.py prints them.
+puts at its two ends. With --probe K, the output ends of element K's steering switches go onto nets of their
+own behind 0 V sources inside the block, so that a deck reads the element's own current from one instance of
+the block. The figures are printed as benches/settling.py prints them.
 """
 import argparse
 import math
@@ -150,6 +152,37 @@ def split(text, segments):
     return "\n".join(result), stripes
 
 
+def probe(text, element):
+    """The netlist with the output ends of the element's steering switches on nets of their own, outp_eK and
+    outn_eK, each joined to its output by a 0 V source vprobeKp or vprobeKn inside the block, whose current is
+    then the element's own current into that output.
+
+    The steering switches are the pfet_01v8_lvt devices gated by gp_K or gn_K; their other ends, np_K or nm_K,
+    stay as they are. Returns the netlist and the count of switch ends moved on each output."""
+    gates = {f"gp_{element}", f"gn_{element}"}
+    moved = {"outp": 0, "outn": 0}
+    lines, cells = [], 0
+    for number, line in enumerate(text.split("\n"), start=1):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".ends":
+            lines += [f"vprobe{element}p outp_e{element} outp 0", f"vprobe{element}n outn_e{element} outn 0"]
+            cells += 1
+        elif head[:1] == "x" and len(words) > 5 and words[5] == "sky130_fd_pr__pfet_01v8_lvt" and words[2] in gates:
+            ends = [f"{net}_e{element}" if net in moved else net for net in (words[1], words[3])]
+            for net in (words[1], words[3]):
+                if net in moved:
+                    moved[net] += 1
+            line = " ".join([words[0], ends[0], words[2], ends[1], *words[4:]])
+        lines.append(line)
+    if cells != 1:
+        raise Failed(f"the netlist holds {cells} cells where the probe needs the block alone")
+    if moved["outp"] != moved["outn"] or not moved["outp"]:
+        raise Failed(f"element {element}'s steering switches reach outp {moved['outp']} times and outn {moved['outn']} "
+                     "times, where a probe needs the same count, at least 1, on each")
+    return "\n".join(lines), moved["outp"]
+
+
 def periods(text):
     """The count of periods that a deck runs, from its line .param periods=N."""
     found = re.findall(r"(?im)^\.param\s+periods\s*=\s*(\S+)\s*$", text)
@@ -186,7 +219,7 @@ def simulate(folder, name, environment=None):
                      f"{', ' + found[0].strip() if found else ''}); see {folder / 'ngspice.log'}")
 
 
-def run(path=DECK, segments=1):
+def run(path=DECK, segments=1, probed=None):
     folder = Path(environment("SIGNOFF_DIR"))
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
@@ -202,6 +235,9 @@ def run(path=DECK, segments=1):
     if segments != 1:
         joined, stripes = split(joined, segments)
         summary += f", each of {stripes} res_xhigh_po stripes as {segments} segments"
+    if probed is not None:
+        joined, ends = probe(joined, probed)
+        summary += f", {ends} switch ends of element {probed} on each output behind a probe"
     (folder / "joined.spice").write_text(f"* {netlist.name} with each net's pieces joined by benches/settling_run.py:"
                                          f" {summary}\n" + joined)
     (folder / path.name).write_text(deck(corner, header, folder / "joined.spice", path))
@@ -218,9 +254,10 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="settling_run.py", description="a settling deck on the extracted feedback_dac")
     parser.add_argument("deck", nargs="?", default=DECK, type=Path, help="the deck, benches/settling.sp by default")
     parser.add_argument("--segments", type=int, default=1, help="kit devices in series for each res_xhigh_po stripe")
+    parser.add_argument("--probe", type=int, metavar="ELEMENT", help="the element whose switches' output ends go behind probes")
     given = parser.parse_args(arguments)
     try:
-        lines = run(given.deck, given.segments)
+        lines = run(given.deck, given.segments, given.probe)
     except Failed as error:
         sys.exit(f"settling_run.py: {error}")
     print("\n".join(lines))

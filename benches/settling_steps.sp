@@ -23,18 +23,7 @@ vd0 d_0 0 pulse(0 {vdd} {delay} {edge} {edge} {period/2-edge} {period})
 * toggling dac
 xdut d_0 vdd vdd vdd vdd vdd vdd vdd d_0 d_0 d_0 vss vss vss vss
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ dutp dutn vrefp vrefm vcm vdd vss feedback_dac
-vdutp dutp xp 0
-vdutn dutn xn 0
-
-* replay, element 0 disabled, outputs copied from the virtual grounds
-xreplay0 d_0 vdd vdd vdd vdd vdd vdd vdd d_0 d_0 d_0 vss vss vss vss
-+ vss vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ replay0p replay0n vrefp vrefm vcm vdd vss feedback_dac
-vreplay0p replay0p force0p 0
-vreplay0n replay0n force0n 0
-eforce0p force0p 0 xp 0 1
-eforce0n force0n 0 xn 0 1
++ xp xn vrefp vrefm vcm vdd vss feedback_dac
 
 * first integrator
 rinp input xp 200k
@@ -51,15 +40,16 @@ eoutn yn vcm pole 0 0.5
 * its railed dc point
 .ic v(xp)=0.9 v(xn)=0.9 v(pole)=0
 
-* the own current is the difference of two dac currents, so the tolerances sit far below its 0.23 nA band
+* the tolerances sit far below the own current's 0.23 nA band
 .options reltol=1e-4 abstol=1e-15 method=gear
 .tran 0.1n {delay+edge/2+periods*period+10n} 0 1n
 
 .control
-save v(d_0) vdutp#branch vdutn#branch vreplay0p#branch vreplay0n#branch
+save v(d_0) v.xdut.vprobe0p#branch v.xdut.vprobe0n#branch
 run
-let own0p = i(vdutp) - i(vreplay0p)
-let own0n = i(vdutn) - i(vreplay0n)
+* element 0's own current, from the probes that benches/settling_run.py --probe 0 puts behind its switches
+let own0p = v.xdut.vprobe0p#branch
+let own0n = v.xdut.vprobe0n#branch
 set wr_singlescale
 set wr_vecnames
 wrdata settling.txt v(d_0) own0p own0n

@@ -378,3 +378,46 @@ def test_split_refuses_a_segment_name_that_is_taken(line, clash):
     text = "X2 a b vss sky130_fd_pr__res_xhigh_po_0p69 l=507\n" + line
     with pytest.raises(settling_run.Failed, match=f"would take the name {clash}, which the netlist already uses"):
         settling_run.split(text, 2)
+
+
+# probes behind an element's steering switches
+
+SWITCHES = """.subckt feedback_dac outp outn vdd
+X0 outp gp_0 np_0 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
+X1 np_0 gn_0 outn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
+X2 outn gp_0 nm_0 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
+X3 nm_0 gn_0 outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
+X4 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
+X5 outp gp_1 np_1 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35
+.ends feedback_dac"""
+
+
+def test_probe_moves_the_element_s_switch_ends_and_no_other():
+    text, ends = settling_run.probe(SWITCHES, 0)
+    lines = text.split("\n")
+
+    assert ends == 2
+    assert lines[1:5] == ["X0 outp_e0 gp_0 np_0 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35",
+                          "X1 np_0 gn_0 outn_e0 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35",
+                          "X2 outn_e0 gp_0 nm_0 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35",
+                          "X3 nm_0 gn_0 outp_e0 vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35"]
+    # the dummy finger and element 1 stay on the outputs
+    assert lines[5:7] == SWITCHES.split("\n")[5:7]
+    assert lines[-3:] == ["vprobe0p outp_e0 outp 0", "vprobe0n outn_e0 outn 0", ".ends feedback_dac"]
+
+
+@pytest.mark.parametrize("text, words", [
+    (SWITCHES.replace("gp_0", "gp_2").replace("gn_0", "gn_2"), "reach outp 0 times and outn 0 times"),
+    (SWITCHES.replace("X3 nm_0 gn_0 outp", "X3 nm_0 gn_0 vcm"), "reach outp 1 times and outn 2 times"),
+    (SWITCHES + "\n" + SWITCHES.replace("feedback_dac", "other"), "holds 2 cells where the probe needs the block alone"),
+    (SWITCHES.replace(".ends feedback_dac", ""), "holds 0 cells where the probe needs the block alone"),
+])
+def test_probe_refuses_a_netlist_it_cannot_place(text, words):
+    with pytest.raises(settling_run.Failed, match=words):
+        settling_run.probe(text, 0)
+
+
+def test_steps_deck_reads_the_probes():
+    deck = (ROOT / "benches" / "settling_steps.sp").read_text()
+    assert "let own0p = v.xdut.vprobe0p#branch" in deck and "let own0n = v.xdut.vprobe0n#branch" in deck
+    assert "xreplay" not in deck

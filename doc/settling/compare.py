@@ -163,7 +163,7 @@ def steps_deck(name, others, held_on):
     changed = 0
     for index, line in enumerate(lines):
         words = line.split()
-        if words[:1] in (["xdut"], ["xreplay0"]):
+        if words[:1] == ["xdut"]:
             if len(words) != 16:
                 sys.exit(f"benches/settling_steps.sp: {words[0]} does not give the 15 data lines on its first line")
             lines[index] = " ".join([words[0], *ports])
@@ -171,8 +171,8 @@ def steps_deck(name, others, held_on):
         elif words[:1] == ["vd0"] and lines[index - 1].startswith("*"):
             toggling = [k for k, port in enumerate(ports) if port == "d_0"]
             lines[index - 1] = f"* elements {', '.join(map(str, toggling))} toggle in phase, {', '.join(map(str, held_on)) or 'none'} held on"
-    if changed != 2:
-        sys.exit(f"benches/settling_steps.sp: found {changed} of the instances xdut and xreplay0")
+    if changed != 1:
+        sys.exit(f"benches/settling_steps.sp: found {changed} instances xdut where the deck has one")
     path = build / "steps" / f"settling_{name}.sp"
     path.write_text("\n".join(lines))
     return path
@@ -186,6 +186,7 @@ def compare_steps(netlist, names):
     try:
         joined, dropped, kept = settling_run.join(netlist.read_text())
         joined, stripes = settling_run.split(joined, steps_segments)
+        joined, _ = settling_run.probe(joined, 0)
         periods = settling_run.periods((root / "benches" / "settling_steps.sp").read_text())
     except settling_run.Failed as error:
         sys.exit(f"{netlist}: {error}")
