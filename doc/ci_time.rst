@@ -26,6 +26,7 @@ Q2  2026-12-25                 probes: copies of run folders of R1 and R2 rerun 
 T1  2026-12-25 13cc803 1,983 s nothing
 T2  2026-12-25 13cc803 2,219 s nothing
 T4  2026-12-25 45758df 2,628 s nothing
+X1  2026-12-26 ab034f2 3,565 s three short runs of the settling tests, under 10 s each
 === ========== ======= ======= =====================================================================================
 
 Runs T1 and T2 of 13cc803, which holds every cut below, took 1,983 s and 2,219 s with the machine to themselves, under the 40-minute target of 2,400 s. Run T4 of 45758df, which differs from 13cc803 in comments and documents only, took 2,628 s with the machine as quiet: its tests took 504 s and the DAC's spec check 2,286 s, against 216 s and 1,751 s in T1. The machine alone moves a run by a third, so the target is met with little room. Before the gate drive's nfets were lengthened no run had shown the target: the fastest, G1, took 2,585 s (43.1 minutes) with the machine to itself, and G2 of the next commit, a document change, 2,716 s. Run T0 was of the first form of that change, 0.84 um by 0.18 um nfets, which the final form replaced to keep the settling figure (Cuts); its benches cost the same. Runs F1 and F2 had bypass in the steps and distortion sweeps, and the steps run at ff_cold read a step error of 26.05 dB against 0.0014 dB, so row step_error failed and bypass was taken out again (Tried and not taken). Runs P2 and P3 were made on branch commits with the trees of ab20f16 and 0c97b8e. The clean-clone run of 73cb063 that opened this work took 3,564 s with the configurations one after the other: the DAC's spec check 1,974 s, its faults 417 s, the attenuator's spec check 778 s and the tests 260 s on one core. On this machine the same ngspice run takes up to twice as long when the other cores are busy, so runs are compared only where they ran alike, and the instruction counts of valgrind's callgrind decide where a cut is smaller than that spread.
@@ -35,22 +36,24 @@ Where the time goes
 
 Stages as ``make check`` printed them, and each configuration's checks as signoff printed them, in seconds:
 
-================================ ====== ====== ====== ====== ====== ====== ====== ====== ======
-stage                            P1     P2     P3     F1     F2     G1     T0     T1     T2
-================================ ====== ====== ====== ====== ====== ====== ====== ====== ======
-whole run                        3,661  2,861  2,813                2,585  2,042  1,983  2,219
-tests                            153    158    370                  327    334    216    284
-signoff, all configurations      3,475  2,681  2,794                2,560  2,023  1,964  2,197
-DAC: lef, lvs, drc, pex          152    171    118    138    135    149    111    91     139
-DAC: spec                        3,046  2,422  2,506                2,328  1,860  1,751  1,954
-DAC: faults                      429    258    286                  230    163    212    241
-attenuator: lef, lvs, drc, pex   112    119    91     105    100    104    84     74     86
-attenuator: spec                 2,037  1,987  1,869  2,173  2,199  1,700  1,251  1,275  1,420
-attenuator: faults               224    174    187    167    173    150    142    148    123
-primitives: every check          131    137    110    109    110    123    70     62     76
-================================ ====== ====== ====== ====== ====== ====== ====== ====== ======
+================================ ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+stage                            P1     P2     P3     F1     F2     G1     T0     T1     T2         X1
+================================ ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+whole run                        3,661  2,861  2,813                2,585  2,042  1,983  2,219   3,565
+tests                            153    158    370                  327    334    216    284       540
+signoff, all configurations      3,475  2,681  2,794                2,560  2,023  1,964  2,197   3,537
+DAC: lef, lvs, drc, pex          152    171    118    138    135    149    111    91     139       177
+DAC: spec                        3,046  2,422  2,506                2,328  1,860  1,751  1,954   3,056
+DAC: faults                      429    258    286                  230    163    212    241       479
+attenuator: lef, lvs, drc, pex   112    119    91     105    100    104    84     74     86        121
+attenuator: spec                 2,037  1,987  1,869  2,173  2,199  1,700  1,251  1,275  1,420   1,840
+attenuator: faults               224    174    187    167    173    150    142    148    123       237
+primitives: every check          131    137    110    109    110    123    70     62     76         98
+================================ ====== ====== ====== ====== ====== ====== ====== ====== ====== ======
 
 In P1 and P2 the tests ran before signoff on both cores. In P3 and G1 they ran after the primitives' and the attenuator's configurations, beside the DAC's spec check and faults, and their time is part of signoff's. In G1 the DAC's configuration ended 707 s after the attenuator's, and the tests took 327 s of that. In T0 it ended 630 s after, the tests took 334 s of that, and the DAC's faults, which signoff runs on one core, were alone for their 163 s. In T1 it ended 540 s after, and the tests took 216 s of that, and in T2 653 s after, of which the tests took 284 s. T2 ran about 12 % slower than T1 in every stage, with the machine as quiet.
+
+Run X1 is of the feedback DAC with its bridge capacitors and row settling_step4, whose bench then had a replay instance. The DAC's configuration ended 1,458 s after the attenuator's, and its faults took the last 479 s, 430 s of them the short_resistor fault's 40 elements runs on one core with the other idle. The unchanged deck of the step of two took 74 s alone at tt on copies of run folders, where Q1 had measured 62 s, so the machine ran about a fifth slower than in the runs before. Since X1 the bench of the step of four reads element 0's own current from probes in one instance of the block, about 37 s a corner where the replay took 74 s (the feedback DAC datasheet, Settling).
 
 Each bench's runs in one CI run, and the CPU time of one run before and after the cuts (run Q1):
 
@@ -83,6 +86,11 @@ Each bench's runs in one CI run, and the CPU time of one run before and after th
      - 7
      - 62 s
      - 62 s
+   * - settling_steps
+     - 7 corners
+     - 7
+     - 74 s, two instances
+     - 37 s, one instance
 
 The after column of steps and distortion is with the capacitors left out and, at ff_cold, with ``noopiter``.
 
@@ -248,7 +256,7 @@ Two runs of the same code do not give the same cal_ratio either. Runs R2 and T1 
 Budget
 ------
 
-The measured CI time is that of runs T1 and T2, 1,983 s and 2,219 s, against the 40-minute target and the 60-minute limit. The benches that the next issues add, estimated from the figures above:
+The measured CI time is that of run X1, 3,565 s, against the 40-minute target and the 60-minute limit, on a machine that ran about a fifth slower than for runs T1 and T2 (1,983 s and 2,219 s). The probes took about 260 s of CPU off the DAC's spec check since. The target is not met, and the margin to the limit is thin. The benches that the next issues add, estimated from the figures above:
 
 .. list-table::
    :header-rows: 1
@@ -267,4 +275,4 @@ The measured CI time is that of runs T1 and T2, 1,983 s and 2,219 s, against the
      - about 50
      - about 1,200 s
 
-About 1,420 s of CPU, some 12 minutes on 2 cores, would bring a run like T1 to about 45 minutes, inside the 60-minute limit. In T1 the DAC's six faults, which signoff runs on one core, were alone at the end for about 200 s with the other core idle, so a run that kept that core busy would end up to about 100 s sooner. The plan's budget of 65 minutes of CPU for 560 elements runs compares with about 24 minutes for the 321 runs of today, post scripts included.
+About 1,420 s of CPU, some 12 minutes on 2 cores, would take a run like X1 past the 60-minute limit, so those benches need cuts of their own or of today's benches. In T1 the DAC's six faults, which signoff runs on one core, were alone at the end for about 200 s with the other core idle, so a run that kept that core busy would end up to about 100 s sooner. The plan's budget of 65 minutes of CPU for 560 elements runs compares with about 24 minutes for the 321 runs of today, post scripts included.

@@ -90,7 +90,7 @@ calibrated_error_tt  the same, typical samples only        0.125       0.0382   
 area                 block area                            40,000 um^2 38,675 um^2
 settling             element current within 0.1 %,         50 ns       36.39 ns     ss_hot
                      code step of two
-settling_step4       element 0 within 0.1 %, code step of  50 ns       43.33 ns     ss_hot
+settling_step4       element 0 within 0.1 %, code step of  50 ns       44.14 ns     ss_hot
                      four, stripes as 4 segments
 ==================== ===================================== =========== ============ ======================
 
@@ -117,21 +117,21 @@ A step of k elements in the code shifts the virtual grounds by about 0.55 mV per
 
 ``benches/settling_run.py`` joins the pieces of every extracted net, which keeps the capacitance and drops the wire resistance. A corner then takes about 90 s instead of 10 to 20 min and reads within 0.16 ns of the block with its wire resistance (runs A and E).
 
-The loop makes code steps of three and four below overload. ``benches/settling_steps.sp`` toggles element 0 together with elements 8, 9 and 10, a code step of four between codes 7 and 11, with elements 1 to 7 held on and 11 to 14 held off, and a single replay instance has element 0 disabled. Its command, ``python3 benches/settling_run.py benches/settling_steps.sp --segments 4``, joins the nets as for the step of two and splits every res_xhigh_po stripe into 4 kit segments in series on the stripe's own substrate net, which spreads the capacitance that the extraction puts at the stripe's two ends along it. ``python3 doc/settling/compare.py steps NETLIST CORNER`` runs the same deck on an extracted netlist, joined and split in the same way, with element 0 toggling together with elements 8 and 9 (a step of three, codes 7 and 10) and with every element toggling (codes 0 and 15):
+The loop makes code steps of three and four below overload. ``benches/settling_steps.sp`` toggles element 0 together with elements 8, 9 and 10, a code step of four between codes 7 and 11, with elements 1 to 7 held on and 11 to 14 held off. Its command, ``python3 benches/settling_run.py benches/settling_steps.sp --segments 4 --probe 0``, joins the nets as for the step of two and splits every res_xhigh_po stripe into 4 kit segments in series on the stripe's own substrate net, which spreads the capacitance that the extraction puts at the stripe's two ends along it. It also moves the output ends of element 0's eight steering switches onto nets of their own, each joined to its output by a 0 V source inside the block, and the deck takes element 0's own current from those sources, with one instance of the block where a replay takes two. The probes count all that element 0's switches carry into the outputs, also while it is disabled, and none of what its nodes couple into the outputs elsewhere: at ss_hot they read 44.14 ns where a replay on the same netlist reads 43.33 ns, and a replay with probes in both instances 43.78 ns, and at tt 41.36 ns against 40.98 ns (run Y). ``python3 doc/settling/compare.py steps NETLIST CORNER`` runs the same deck on an extracted netlist, joined and split in the same way, with element 0 toggling together with elements 8 and 9 (a step of three, codes 7 and 10) and with every element toggling (codes 0 and 15):
 
 ======== =========== =========== =========== ==========
 corner   step of two step of 3   step of 4   0 to 15
 ======== =========== =========== =========== ==========
-tt       35.68       38.34       40.98       52.95
-tt_cold  35.18                   40.62
-tt_hot   35.92                   41.11
-ss_cold  35.25                   41.16
-ss_hot   36.39       40.39       43.33       55.40
-ff_cold  34.48                   39.17
-ff_hot   35.34                   39.34
+tt       35.68       38.94       41.36       52.64
+tt_cold  35.18                   40.98
+tt_hot   35.92                   41.52
+ss_cold  35.25                   41.55
+ss_hot   36.39       41.56       44.14       55.14
+ff_cold  34.48                   39.51
+ff_hot   35.34                   39.69
 ======== =========== =========== =========== ==========
 
-Figures are in ns, the step of two from run Q, the step of four from run W and the others from run T on run Q's extraction. Row settling holds the step of two and row settling_step4 the step of four to 50 ns. The full-scale step, which the loop makes only in overload, settles in 55.4 ns at ss_hot; it is recorded without a limit. With its stripes as 8 segments the step of four reads 43.52 ns at ss_hot (run Q, whose bench had 8), and as 16 segments 43.88 ns (run V).
+Figures are in ns, the step of two from run Q, the step of four from run W and the others from run T on run Q's extraction. Row settling holds the step of two and row settling_step4 the step of four to 50 ns. The full-scale step, which the loop makes only in overload, settles in 55.1 ns at ss_hot; it is recorded without a limit. With its stripes as 16 segments the step of four reads 44.67 ns at ss_hot (run V).
 
 The step of two is judged on the stripes as extracted. ``python3 doc/settling/compare.py segments CORNER`` runs the schematic with each stripe as one kit device and as 16 segments, and the difference is carried:
 
@@ -255,10 +255,11 @@ S2  2026-12-23 b000b65 ``python3 study/dac_study.py study``, which wrote ``study
 Q   2026-12-26 520b4eb ``signoff run signoff/dac.toml`` on the work tree
 R   2026-12-26 520b4eb ``signoff sim signoff/dac.toml settling`` on the work tree
 S   2026-12-26 520b4eb ``python3 doc/settling/compare.py segments CORNER`` at each corner
-T   2026-12-26 31cfbcd ``python3 doc/settling/compare.py steps NETLIST tt ss_hot`` on run Q's extracted ``feedback_dac.spice``
+T   2026-12-26 f9a5cd9 ``python3 doc/settling/compare.py steps NETLIST tt ss_hot`` on run Q's extracted ``feedback_dac.spice``
 U   2026-12-26 31cfbcd ``signoff sim signoff/dac.toml elements --corner ss_cold --samples 300`` on the work tree
-V   2026-12-26 520b4eb ``python3 benches/settling_run.py benches/settling_steps.sp --segments 16`` on a copy of run Q's folder of ss_hot
-W   2026-12-26 31cfbcd ``signoff sim signoff/dac.toml settling_steps`` on the work tree
+V   2026-12-26 f9a5cd9 ``python3 benches/settling_run.py benches/settling_steps.sp --segments 16 --probe 0`` on a copy of run Q's folder of ss_hot
+W   2026-12-26 f9a5cd9 ``signoff sim signoff/dac.toml settling_steps`` on the work tree
+Y   2026-12-26 f9a5cd9 ``benches/settling_run.py`` with ``--segments 4`` on copies of run Q's folders of tt and ss_hot: the deck of 31cfbcd, which has a replay, and that deck with probes in both instances, against the deck with ``--probe 0``
 === ========== ======= ===========================================================================================
 
 The settling deck's working lines are the same in every commit named. ``python3 doc/feedback_dac/plots.py`` redraws the result pictures from the folders of runs Q and R, and needs matplotlib (``doc/requirements.txt``).
