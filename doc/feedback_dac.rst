@@ -117,10 +117,10 @@ A step of k elements in the code shifts the virtual grounds by about 0.55 mV per
 
 ``benches/settling_run.py`` joins the pieces of every extracted net, which keeps the capacitance and drops the wire resistance. A corner then takes about 90 s instead of 10 to 20 min and reads within 0.16 ns of the block with its wire resistance (runs A and E).
 
-The loop makes code steps of three and four below overload. ``benches/settling_steps.sp`` toggles element 0 together with elements 8, 9 and 10, a code step of four between codes 7 and 11, with elements 1 to 7 held on and 11 to 14 held off. Its command, ``python3 benches/settling_run.py benches/settling_steps.sp --segments 4 --probe 0``, joins the nets as for the step of two and splits every res_xhigh_po stripe into 4 kit segments in series on the stripe's own substrate net, which spreads the capacitance that the extraction puts at the stripe's two ends along it. It also moves the output ends of element 0's eight steering switches onto nets of their own, each joined to its output by a 0 V source inside the block, and the deck takes element 0's own current from those sources, with one instance of the block where a replay takes two. The probes count all that element 0's switches carry into the outputs, also while it is disabled, and none of what its nodes couple into the outputs elsewhere: at ss_hot they read 44.14 ns where a replay on the same netlist reads 43.33 ns, and a replay with probes in both instances 43.78 ns, and at tt 41.36 ns against 40.98 ns (run Y). ``python3 doc/settling/compare.py steps NETLIST CORNER`` runs the same deck on an extracted netlist, joined and split in the same way, with element 0 toggling together with elements 8 and 9 (a step of three, codes 7 and 10) and with every element toggling (codes 0 and 15):
+The loop makes code steps of three and four below overload. ``benches/settling_steps.sp`` toggles element 0 together with elements 8, 9 and 10, a code step of four between codes 7 and 11, with elements 1 to 7 held on and 11 to 14 held off. Its command, ``python3 benches/settling_run.py benches/settling_steps.sp --segments 4 --probe 0``, joins the nets as for the step of two and splits every res_xhigh_po stripe into 4 kit segments in series on the stripe's own substrate net, which spreads the capacitance that the extraction puts at the stripe's two ends along it. It also moves the output ends of element 0's eight steering switches onto nets of their own, each joined to its output by a 0 V source inside the block, and the deck takes element 0's own current from those sources, with one instance of the block where a replay takes two. The probes count all that element 0's switches carry into the outputs, also while it is disabled, and none of what its nodes couple into the outputs elsewhere. At ss_hot they read 44.14 ns, where a replay on the same netlist reads 43.33 ns and a replay with probes in both instances 43.78 ns, and at tt they read 41.36 ns against 40.98 ns (run Y). ``python3 doc/settling/compare.py steps NETLIST CORNER`` runs the same deck on an extracted netlist, joined and split in the same way, with element 0 toggling together with elements 8 and 9 (a step of three, codes 7 and 10) and with every element toggling (codes 0 and 15):
 
 ======== =========== =========== =========== ==========
-corner   step of two step of 3   step of 4   0 to 15
+corner   step of 2   step of 3   step of 4   0 to 15
 ======== =========== =========== =========== ==========
 tt       35.68       38.94       41.36       52.64
 tt_cold  35.18                   40.98
@@ -147,7 +147,7 @@ ff_cold  34.48        +2.56                        37.04
 ff_hot   35.34        +1.50                        36.84
 ======== ============ ============================ =========
 
-Figures are in ns, extracted from run Q and differences from run S. The worst, 42.4 ns at ss_hot, meets the row's 50 ns. The design review asks the two to agree within 5 ns, which they do not at ss_hot, so that item is open in ``signoff/pending``. The bench of the step of four, whose stripes are split, needs no carried difference.
+Figures are in ns, extracted from run Q and differences from run S. The worst, 42.4 ns at ss_hot, meets the row's 50 ns. The design review asks the two to agree within 5 ns, which they do not at ss_hot, so that item is open in ``signoff/pending``. The bench of the step of four splits its stripes itself, and its figure is not corrected for the 0.53 ns that 16 segments add at ss_hot.
 
 .. image:: feedback_dac/settling.png
    :alt: own current of elements 0 and 7 around the rising and the falling edge of the second period at ss_hot, with the 0.1 % band
